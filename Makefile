@@ -1,0 +1,70 @@
+# Anark: characterisation of ASAP7 sequential cells
+
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+ANARK := $(PY) -m anark.cli
+SIGNOFF ?= signoff
+
+SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
+FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
+LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
+
+.PHONY: venv test sample lib check signoff signoff-full pending clean
+.SECONDARY:
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# stages of one cell
+build/netlists/%.sp: | venv
+	$(ANARK) netlist $*
+
+build/cells/%/discovery.json: build/netlists/%.sp
+	$(ANARK) discover $*
+
+build/cells/%/arcs.json: build/cells/%/discovery.json
+	$(ANARK) arcs $*
+
+build/cells/%/tables.json: build/cells/%/arcs.json
+	$(ANARK) timing $*
+
+build/lib/sample/cells/%.lib: build/cells/%/tables.json
+	$(ANARK) liberty $* --profile sample
+
+build/lib/full/cells/%.lib: build/cells/%/tables.json
+	$(ANARK) liberty $* --profile full
+
+# libraries
+build/lib/sample/$(LIBRARY).lib: $(foreach cell,$(SAMPLE),build/lib/sample/cells/$(cell).lib)
+	$(ANARK) merge --profile sample $(SAMPLE)
+
+build/lib/full/$(LIBRARY).lib: $(foreach cell,$(FULL),build/lib/full/cells/$(cell).lib)
+	$(ANARK) merge --profile full $(FULL)
+
+sample: build/lib/sample/$(LIBRARY).lib
+
+lib: build/lib/full/$(LIBRARY).lib
+
+# tests and sign-off
+test: venv
+	$(PY) -m pytest -q -s tests
+
+signoff: sample
+	$(SIGNOFF) run signoff/anark.toml
+
+signoff-full: lib
+	$(SIGNOFF) run signoff/anark.full.toml
+
+pending: venv
+	$(PY) -m anark.pending signoff/pending
+
+check: test sample signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+"""Timing arcs from discovered events"""
+
+from collections import defaultdict
+
+
+class ArcError(Exception):
+    pass
+
+
+def group_events(discovery):
+    groups = defaultdict(list)
+    for event in discovery["events"]:
+        for output, response in event["outputs"].items():
+            groups[(event["pin"], event["edge"], output)].append((event, response))
+    return groups
+
+
+def timing_type(discovery, pin, edges):
+    storage = discovery.get("storage", {})
+    if discovery["pins"][pin]["role"] == "clock" and storage.get("group") == "ff":
+        if len(edges) != 1:
+            raise ArcError(f"clock {pin} moves an output on both edges")
+        return "rising_edge" if edges[0] == "rise" else "falling_edge"
+    return "combinational"
+
+
+def timing_sense(pairs):
+    senses = set()
+    for edge, response in pairs:
+        senses.add("positive_unate" if edge == response else "negative_unate")
+    if len(senses) == 1:
+        return senses.pop()
+    return "non_unate"
+
+
+def derive(discovery):
+    groups = group_events(discovery)
+    arcs, rejected = [], []
+    pairs = sorted({(pin, output) for pin, _, output in groups})
+    for pin, output in pairs:
+        moving = {}
+        for edge in ("rise", "fall"):
+            for event, response in groups.get((pin, edge, output), []):
+                if response != "still":
+                    moving.setdefault(edge, []).append(event)
+        for edge in ("rise", "fall"):
+            if (pin, edge, output) in groups and edge not in moving:
+                still = [event for event, _ in groups[(pin, edge, output)]]
+                rejected.append({"related_pin": pin, "edge": edge, "pin": output, "events": still})
+        if not moving:
+            continue
+        responses = {
+            (edge, event["outputs"][output]) for edge, events in moving.items() for event in events
+        }
+        by_output_edge = {}
+        for edge, events in moving.items():
+            for event in events:
+                by_output_edge.setdefault(event["outputs"][output], event)
+        arcs.append({
+            "related_pin": pin,
+            "pin": output,
+            "edges": sorted(moving),
+            "timing_type": timing_type(discovery, pin, sorted(moving)),
+            "timing_sense": timing_sense(responses),
+            "events": by_output_edge,
+        })
+    return {"arcs": arcs, "rejected": rejected}

@@ -1,0 +1,75 @@
+"""Kit paths and corners"""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: str
+    liberty_tag: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 0.7, 25.0, "7nm_TT.pm", "TT"),
+}
+
+FLAVOURS = {"R": "RVT"}
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    flavour: str
+    corner: Corner
+    pdk_root: Path
+    flow_home: Path
+
+    @property
+    def netlist(self):
+        return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{self.flavour}.sp"
+
+    @property
+    def schematic(self):
+        return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{self.flavour}.cdl"
+
+    @property
+    def models(self):
+        return self.pdk_root / "asap7" / "models" / "ngspice" / self.corner.models
+
+    @property
+    def osdi(self):
+        return self.pdk_root / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+    @property
+    def seq_liberty(self):
+        vt = FLAVOURS[self.flavour]
+        name = f"asap7sc7p5t_SEQ_{vt}_{self.corner.liberty_tag}_nldm_220123.lib"
+        return self.flow_home / "platforms" / "asap7" / "lib" / "NLDM" / name
+
+    def check(self):
+        for path in (self.netlist, self.models, self.osdi, self.seq_liberty):
+            if not path.is_file():
+                raise KitError(f"kit file missing: {path}")
+        return self
+
+
+def kit(name="asap7", flavour="R", corner="tt"):
+    if name != "asap7":
+        raise KitError(f"unknown kit {name!r}: Anark characterises asap7 only")
+    if flavour not in FLAVOURS:
+        raise KitError(f"unknown flavour {flavour!r} of asap7")
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner {corner!r} of asap7")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return Kit(name, flavour, CORNERS[corner], pdk_root, flow_home)

@@ -1,0 +1,122 @@
+Design review
+=============
+
+Three reviewers who took no part in the plan received the request and the plan, and each hunted one
+kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R12.
+A second review of the plan, by reading alone, gave the cases C1 to C5. The table keeps each
+finding with its fix and the test or run that covers it. Where the part is not built yet, the
+covering test is named as pending, with its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CI characterising DFFHQNx2 and DHLx1 on the kit's 7 by 7 constraint grids with 12-step
+       bisection needs about 5,600 decks, about 140 minutes on two cores.
+     - high
+     - Sample profile with a 4 by 4 constraint grid, searches started from the neighbouring point,
+       short trials from a set state, and ``make bench``.
+     - pending (``build:constraints``, ``build:bench``)
+   * - R2
+     - DHLx1 setup with a wide bracket returns about 363 ps, and hold, removal and a clock gate's
+       falling enable have no output edge to time.
+     - high
+     - Constraints judged by intended outcome: arrival for a change, final value and a 10% glitch
+       bound for a hold.
+     - pending (``build:constraints``)
+   * - R3
+     - A bracket that passes or fails at both ends returns its end with no error.
+     - high
+     - Both ends are simulated first, and the search fails if they agree.
+     - pending (``build:constraints``)
+   * - R4
+     - The polarity fault rebuilds from a cache that a clean clone lacks, and a failing measure
+       then raises, which signoff counts as no catch.
+     - high
+     - Discovery faults rerun discovery and the writer over built tables. A contradicted claim is
+       reported and the command exits 1, without a traceback.
+     - ``tests/test_arcs.py`` (judgement of claims); the faults are pending
+       (``build:fault:polarity``, ``build:fault:qn-sense``)
+   * - R5
+     - ``remcirc`` keeps every plot, so a long session exhausts memory.
+     - high
+     - ``destroy all`` after each deck, ``.save`` of measured nodes only, and a 200-deck memory test.
+     - ``tests/test_spice.py`` (memory test)
+   * - R6
+     - Signoff of the whole library and an output-stage fault judged on every table take up to
+       40 minutes on two cores.
+     - high
+     - CI signs off the sample it has just built. ``make signoff-full`` signs off the full library.
+     - ``.ci/run`` (``signoff run signoff/anark.toml``)
+   * - R7
+     - A pulse narrower than its ramps gives a non-increasing PWL, which ngspice accepts with a
+       warning and replaces.
+     - medium
+     - Source times are checked strictly increasing before a deck is sent, and an unlisted
+       ngspice warning fails the deck.
+     - ``tests/test_spice.py``, ``tests/test_stimulus.py``; clipped pulses are pending
+       (``build:constraints``)
+   * - R8
+     - A deck that includes an edited netlist by path hits the cache entry of the unedited one.
+     - medium
+     - The cache key hashes every file a deck reads, and only the parent writes the cache.
+     - ``tests/test_spice.py`` (cache miss after an edit)
+   * - R9
+     - An asynchronous arc measured in one side state misses the slowest state that its ``when``
+       allows.
+     - medium
+     - Every allowed side state is measured and the slowest kept, with a split by ``when``.
+     - pending (``build:when-arcs``)
+   * - R10
+     - A flip-flop stored as IQ with "D" differs by truth table from the kit's IQN with "!D".
+     - medium
+     - Kit comparison by behaviour, and asynchronous timing types from the output's edge.
+     - pending (``build:kit-comparison``)
+   * - R11
+     - Grid refinement has no count limit.
+     - medium
+     - At most three added points per axis, and a table that still misses leaves its cell out.
+     - ``tests/test_refine.py``
+   * - R12
+     - Scaling assumed minutes per job, where a flip-flop takes about 2.4 core-hours.
+     - medium
+     - Costs per table kind from ``make bench`` size the cluster.
+     - pending (``build:bench``)
+   * - C1
+     - Setup's 10% arrival limit measured from the later edge passes a latch whose Q is 50% late
+       and a flip-flop with negative setup whose CLK to QN is 25% late.
+     - high
+     - Arrival is measured from the edge that launches the arc, D for a transparent latch and the
+       active clock edge for flip-flop setup and recovery, and the reference uses the same edge.
+     - pending (``build:constraints``)
+   * - C2
+     - A wider bound, up to twice the listed one, lets a cell that misses ship.
+     - high
+     - No bound is widened. A cell, arc or corner whose model misses is left out of the library
+       and listed with its measured error. The signoff configuration sets no ``wider`` key.
+     - ``signoff/anark.toml``; ``anark liberty`` leaves out a cell whose table misses
+   * - C3
+     - No run in CI gates recovery, removal, scan or clock-gate constraints.
+     - high
+     - Anark's constraint gate is to run on fixed points of DFFASRHQNx1, SDFHx1 and ICGx2 in CI.
+     - pending (``build:constraints``, and the rows of those cells)
+   * - C4
+     - One run in one state confirms a false rejection, such as D to Q of a latch held closed.
+     - high
+     - A rejected pair is toggled in both directions under every side-input vector and every
+       reachable stored state that discovery found, all in one deck, and any movement contradicts it.
+     - ``anark arcs`` confirmation runs; ``tests/test_arcs.py``
+   * - C5
+     - Power, leakage, capacitance and pulse width are written with no accuracy check, and
+       internal power subtracts the load's charge on a falling output.
+     - medium
+     - Each such figure is compared at one point with a hand calculation or a second simulation.
+       The load's charge is subtracted only where the output rises.
+     - ``tests/test_capacitance.py`` (capacitance against a hand calculation); power and pulse
+       width are pending (``build:power``, ``build:constraints``)

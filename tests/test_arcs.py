@@ -1,0 +1,85 @@
+"""Arcs from events, and the judgement of confirmation runs"""
+
+import pytest
+
+from anark.arcs import ArcError, derive
+from anark.arcs.confirm import judge_move, judge_still
+
+
+def event(pin, edge, before, state, response):
+    return {"pin": pin, "edge": edge, "before": before, "state": {"IQ": state}, "reach": [before], "outputs": {"QN": response}}
+
+
+def flop_discovery(active="rise"):
+    other = "fall" if active == "rise" else "rise"
+    events = []
+    for state in (0, 1):
+        for d in (0, 1):
+            clock_before = 0 if active == "rise" else 1
+            response = "still" if d == state else ("fall" if d else "rise")
+            events.append(event("CLK", active, {"CLK": clock_before, "D": d}, state, response))
+            events.append(event("CLK", other, {"CLK": 1 - clock_before, "D": d}, state, "still"))
+            for clock in (0, 1):
+                events.append(event("D", "rise" if d == 0 else "fall", {"CLK": clock, "D": d}, state, "still"))
+    return {
+        "cell": "CASE", "inputs": ["CLK", "D"], "outputs": ["QN"],
+        "pins": {"CLK": {"direction": "input", "role": "clock"}, "D": {"direction": "input", "role": "data"},
+                 "QN": {"direction": "output", "role": "output"}},
+        "storage": {"group": "ff"},
+        "events": events,
+    }
+
+
+@pytest.mark.parametrize("active,kind", [("rise", "rising_edge"), ("fall", "falling_edge")])
+def test_flop_arcs(active, kind):
+    print(f"arcs: flip-flop clocked on the {active}")
+    derived = derive(flop_discovery(active))
+    assert [(arc["related_pin"], arc["pin"]) for arc in derived["arcs"]] == [("CLK", "QN")]
+    arc = derived["arcs"][0]
+    assert arc["timing_type"] == kind and arc["timing_sense"] == "non_unate"
+    assert sorted(arc["events"]) == ["fall", "rise"]
+    rejected = sorted((pair["related_pin"], pair["edge"]) for pair in derived["rejected"])
+    assert rejected == sorted([("CLK", "fall" if active == "rise" else "rise"), ("D", "fall"), ("D", "rise")])
+    for pair in derived["rejected"]:
+        if pair["related_pin"] == "D":
+            assert len(pair["events"]) == 4, "every state and clock level must be tried"
+
+
+def test_clock_moving_on_both_edges_fails():
+    print("arcs: a flip-flop clock that moves the output on both edges fails")
+    discovery = flop_discovery("rise")
+    for item in discovery["events"]:
+        if item["pin"] == "CLK" and item["edge"] == "fall" and item["before"]["D"] != item["state"]["IQ"]:
+            item["outputs"]["QN"] = "rise" if item["state"]["IQ"] else "fall"
+    with pytest.raises(ArcError):
+        derive(discovery)
+
+
+def measures(pre, low, high, end):
+    return {"m_pre": pre, "m_min": low, "m_max": high, "m_end": end}
+
+
+def test_judge_move_limits():
+    print("arcs: a move must start and end within 10% of its rails and cross 50%")
+    vdd = 0.7
+    assert judge_move(vdd, measures(0.069, 0.0, 0.7, 0.631), "m", "rise")[0]
+    assert not judge_move(vdd, measures(0.071, 0.0, 0.7, 0.7), "m", "rise")[0]
+    assert not judge_move(vdd, measures(0.0, 0.0, 0.7, 0.629), "m", "rise")[0]
+    assert judge_move(vdd, measures(0.7, 0.0, 0.7, 0.0), "m", "fall")[0]
+    assert not judge_move(vdd, measures(0.7, 0.36, 0.7, 0.36), "m", "fall")[0]
+
+
+def test_judge_still_limits():
+    print("arcs: a still output stays within 10% of its rail")
+    vdd = 0.7
+    assert judge_still(vdd, measures(0.7, 0.631, 0.7, 0.7), "m")[0]
+    assert not judge_still(vdd, measures(0.7, 0.629, 0.7, 0.7), "m")[0]
+    assert judge_still(vdd, measures(0.0, 0.0, 0.069, 0.0), "m")[0]
+    assert not judge_still(vdd, measures(0.0, 0.0, 0.071, 0.0), "m")[0]
+    assert not judge_still(vdd, measures(0.35, 0.3, 0.4, 0.35), "m")[0]
+
+
+def test_missing_measure_fails():
+    print("arcs: a missing measure is an error, never a pass")
+    with pytest.raises(KeyError):
+        judge_still(0.7, {"m_pre": 0.7}, "m")

@@ -1,0 +1,58 @@
+# Anark
+
+Anark characterises ASAP7 sequential cells from their transistor netlists. You give it a cell name,
+and it reads the cell's subcircuit from the kit's extracted SPICE netlist, works out the cell's
+function, storage and timing arcs by switch-level evaluation, proves each arc in ngspice through
+libngspice, and writes Liberty from its own ngspice runs.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up and the work. Each makes its own Python venv
+(`.venv`, from the Debian `python3` and `python3-venv`) with numpy, scipy, networkx, lark and pytest.
+
+| Command | What it does |
+| --- | --- |
+| `make lib` | characterises the working set into `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib` |
+| `make check` | runs the tests, characterises the sample afresh into `build/lib/sample/` and signs it off |
+
+`make sample` builds only the sample library, and each stage of one cell can be rerun alone:
+
+    make build/cells/DFFHQNx2_ASAP7_75t_R/tables.json
+    .venv/bin/python -m anark.cli confirm DFFLQNx1_ASAP7_75t_R --arc CLK:QN
+
+The kit is read from `$PDK_ROOT/asap7` (default `/opt/pdk`) and the kit's Liberty header from
+`$FLOW_HOME/platforms/asap7/lib/NLDM` (default `/opt/orfs/flow`). ngspice 45 must be installed with
+libngspice (`/usr/local/lib/libngspice.so`, or set `ANARK_LIBNGSPICE`). `ANARK_WORKERS` sets the
+number of ngspice worker processes (default: the core count).
+
+## Sign-off
+
+Anark needs the `signoff` command, which is installed on the machine and not part of this
+repository. `make check` ends with `signoff run signoff/anark.toml`, which judges the sample library
+that the run has just built against fresh ngspice runs of the same netlists. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list,
+`signoff/pending`, which CI prints; CI fails when an accuracy figure stands on that list.
+
+## Stages
+
+| Stage | Package | Writes |
+| --- | --- | --- |
+| Netlist | `anark.netlist` | `build/netlists/CELL.sp` |
+| Discovery | `anark.discover` | `build/cells/CELL/discovery.json` |
+| Arcs and confirmation | `anark.arcs` | `build/cells/CELL/arcs.json` |
+| Timing | `anark.timing` | `build/cells/CELL/tables.json` |
+| Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
+
+All simulation goes through `anark.spice`: the libngspice session, the deck templates in
+`anark/spice/decks/`, the result cache (`build/cache/CELL.CORNER.sqlite`) and the worker pool (one
+folder a worker under `build/run/`).
+
+The simulated netlist `build/netlists/CELL.sp` is the kit's subcircuit with three edits. Device
+names gain an N prefix because ngspice places OSDI devices only under that letter, W is dropped
+because BSIM-CMG sizes by nfin, and resistors under 0.05 ohm are raised to 0.05 ohm because
+micro-ohm values stall ngspice's step control. Signoff simulates the same file.
+
+## Tests
+
+`make test` runs pytest over `tests/`. Inputs written for the tests are in `tests/cases/`, and
+files taken from elsewhere are in `tests/fixtures/`.
