@@ -16,7 +16,6 @@ class Thresholds:
 
     @classmethod
     def from_header(cls, header):
-        thresholds = header["thresholds"]
         pairs = [
             ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"),
             ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
@@ -24,7 +23,10 @@ class Thresholds:
         ]
         values = []
         for names in pairs:
-            found = {float(thresholds[name]) for name in names}
+            missing = [name for name in names if name not in header]
+            if missing:
+                raise ValueError(f"kit header lacks {missing}")
+            found = {float(header[name]) for name in names}
             if len(found) != 1:
                 raise ValueError(f"unequal thresholds {names}: {sorted(found)}")
             values.append(found.pop() / 100)

@@ -1,0 +1,58 @@
+"""Function and storage discovery"""
+
+from anark.discover.ccc import DiscoveryError, ccc_graph, storage_loops
+from anark.discover.explore import StateGraph, Storage
+from anark.discover.switch import SettleError, SwitchModel
+
+__all__ = ["DiscoveryError", "SettleError", "discover"]
+
+
+def discover(cell):
+    graph = ccc_graph(cell)
+    if not storage_loops(graph):
+        raise DiscoveryError(
+            f"{cell.name} has no storage: its channel-connected components form no loop"
+        )
+    states = StateGraph(SwitchModel(graph))
+    storage = Storage(states)
+
+    # Name pins by role
+    roles = {pin: "data" for pin in storage.data}
+    roles[storage.clock] = "clock"
+    asynchronous = storage.asynchronous_roles()
+    for pin, (role, _) in asynchronous.items():
+        roles[pin] = role
+    pins = {pin: {"direction": "input", "role": roles[pin]} for pin in states.inputs}
+    pins.update({pin: {"direction": "output", "role": "output"} for pin in states.outputs})
+
+    # Describe the storage group in Liberty terms
+    clock = storage.clock
+    record = {"group": storage.group, "variables": ["IQ", "IQN"]}
+    if storage.group == "ff":
+        record["clocked_on"] = clock if storage.edge == "rise" else "!" + clock
+        record["next_state"] = storage.next_state
+        record["edge"] = storage.edge
+    else:
+        record["enable"] = clock if storage.level == "high" else "!" + clock
+        record["data_in"] = storage.next_state
+        record["level"] = storage.level
+    for pin, (role, level) in asynchronous.items():
+        record[role] = pin if level == 1 else "!" + pin
+    functions = storage.functions()
+    both = storage.clear_preset(functions)
+    if both:
+        record["clear_preset_var1"], record["clear_preset_var2"] = both
+    record["loops"] = states.loops
+    record["state_net"] = storage.state_net
+    record["state_net_inverted"] = storage.inverted
+
+    return {
+        "cell": cell.name,
+        "inputs": list(states.inputs),
+        "outputs": list(states.outputs),
+        "pins": pins,
+        "storage": record,
+        "functions": functions,
+        "stages": storage.stages(),
+        "events": storage.events(),
+    }

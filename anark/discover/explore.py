@@ -1,0 +1,533 @@
+"""State graph and storage properties"""
+
+from collections import deque
+from dataclasses import dataclass, field
+from itertools import combinations, product
+
+from anark.discover.ccc import DiscoveryError, loop_nets, natural_key, storage_loops
+from anark.discover.switch import X, evaluate_component
+
+NODE_LIMIT = 20000
+
+
+@dataclass
+class Node:
+    bits: tuple
+    levels: dict
+    path: tuple
+    moves: dict = field(default_factory=dict)
+
+
+class StateGraph:
+    def __init__(self, model, limit=NODE_LIMIT):
+        self.model = model
+        self.cell = model.graph.graph["cell"]
+        self.inputs = list(model.inputs)
+        self.outputs = [port for port, way in model.graph.graph["directions"].items() if way == "output"]
+        self.loops = [loop_nets(model.graph, loop) for loop in storage_loops(model.graph)]
+        self.loop_nets = sorted({net for nets in self.loops for net in nets}, key=natural_key)
+        self.nodes = {}
+        self.limit = limit
+        self._explore()
+
+    def vector(self, bits):
+        return dict(zip(self.inputs, bits))
+
+    def _add(self, levels, bits, path, queue):
+        key = (bits, tuple(levels[net].value for net in self.model.nets))
+        if key not in self.nodes:
+            if len(self.nodes) >= self.limit:
+                raise DiscoveryError(f"{self.cell}: state graph passed {self.limit} nodes")
+            self.nodes[key] = Node(bits, levels, path)
+            queue.append(key)
+        return key
+
+    def _explore(self):
+        queue = deque()
+
+        # Apply every first vector to the powered-up cell
+        start = self.model.power_up()
+        for bits in product((0, 1), repeat=len(self.inputs)):
+            self._add(self.model.settle(start, self.vector(bits)), bits, (bits,), queue)
+
+        # Toggle one input at a time from every node reached
+        while queue:
+            node = self.nodes[queue.popleft()]
+            for position, pin in enumerate(self.inputs):
+                bits = flip(node.bits, position)
+                levels = self.model.settle(node.levels, self.vector(bits))
+                node.moves[pin] = self._add(levels, bits, node.path + (bits,), queue)
+
+    def loop_state(self, node):
+        return tuple(node.levels[net].value for net in self.loop_nets)
+
+    def resolved(self):
+        return [node for node in self.nodes.values() if X not in self.loop_state(node)]
+
+
+def flip(bits, position):
+    return bits[:position] + (1 - bits[position],) + bits[position + 1:]
+
+
+# Boolean minimisation
+
+def minimise(names, table, rename=None):
+    """Return a minimal sum of products for table (bits -> 0/1, absent bits are free)."""
+    width = len(names)
+    ones = {index_of(bits) for bits, value in table.items() if value == 1}
+    cares = {index_of(bits) for bits in table}
+    free = set(range(1 << width)) - cares
+    if not ones:
+        return "0"
+    if len(ones | free) == 1 << width:
+        return "1"
+
+    # Merge implicants until only primes remain
+    terms = {(minterm, 0) for minterm in ones | free}
+    primes = set()
+    while terms:
+        merged, used = set(), set()
+        for first, second in combinations(sorted(terms), 2):
+            difference = first[0] ^ second[0]
+            if first[1] == second[1] and bin(difference).count("1") == 1:
+                merged.add((first[0] & ~difference, first[1] | difference))
+                used.update((first, second))
+        primes |= terms - used
+        terms = merged
+
+    def covers(prime):
+        value, mask = prime
+        return {minterm for minterm in ones if minterm & ~mask == value}
+
+    def literal_text(prime):
+        value, mask = prime
+        literals = []
+        for position, name in enumerate(names):
+            bit = 1 << (width - 1 - position)
+            if mask & bit:
+                continue
+            if value & bit:
+                literals.append(name)
+            elif rename and name in rename:
+                literals.append(rename[name])
+            else:
+                literals.append("!" + name)
+        return literals
+
+    # Pick the cheapest exact cover
+    useful = sorted(prime for prime in primes if covers(prime))
+    best = None
+    for size in range(1, len(useful) + 1):
+        for chosen in combinations(useful, size):
+            if set().union(*(covers(prime) for prime in chosen)) != ones:
+                continue
+            texts = [literal_text(prime) for prime in chosen]
+            literals = [literal for chosen_literals in texts for literal in chosen_literals]
+            cost = (len(literals), sum(literal.startswith("!") for literal in literals))
+            expression = join_terms(texts)
+            if best is None or (cost, expression) < best[:2]:
+                best = (cost, expression)
+        if best:
+            return best[1]
+    raise DiscoveryError("no cover found while minimising")
+
+
+def evaluate(expression, values):
+    if expression in ("0", "1"):
+        return int(expression)
+    for term in expression.split("|"):
+        literals = term.strip("()").split("&")
+        if all(
+            values[literal[1:]] == 0 if literal.startswith("!") else values[literal] == 1
+            for literal in literals
+        ):
+            return 1
+    return 0
+
+
+def index_of(bits):
+    index = 0
+    for bit in bits:
+        index = index << 1 | bit
+    return index
+
+
+def join_terms(texts):
+    terms = sorted("&".join(literals) for literals in texts)
+    if len(terms) == 1:
+        return terms[0]
+    return "|".join(f"({term})" if "&" in term else term for term in terms)
+
+
+def name_variable(names, table):
+    """Return next_state and whether IQ is the complement of the tabulated net.
+
+    The polarity with fewer negated literals names IQ, so a net that captures !D
+    is stored as IQN and next_state reads D.
+    """
+    direct = minimise(names, table)
+    inverse = minimise(names, {bits: 1 - value for bits, value in table.items()})
+    if inverse.count("!") < direct.count("!"):
+        return inverse, True
+    return direct, False
+
+
+# Storage properties
+
+class Storage:
+    def __init__(self, states):
+        self.states = states
+        self.cell = states.cell
+        self.inputs = states.inputs
+        self.position = {pin: index for index, pin in enumerate(self.inputs)}
+        self.all_resolved = self._check_resolved()
+        self.asynchronous = self._find_asynchronous()
+        self.resolved = [node for node in self.all_resolved if not self._async_active(node.bits)]
+        self.values = self._values_by_vector(self.resolved)
+        self.clock = self._find_clock()
+        self.data = [pin for pin in self.inputs if pin != self.clock and pin not in self.asynchronous]
+        self.candidates = self._state_nets()
+        self.state_net = self.candidates[0]
+        self._classify()
+
+    def node(self, key):
+        return self.states.nodes[key]
+
+    def _check_resolved(self):
+        states = self.states
+        resolved = states.resolved()
+        if not resolved:
+            stuck = [
+                net for net in states.loop_nets
+                if all(node.levels[net].value == X for node in states.nodes.values())
+            ]
+            named = ", ".join(stuck or states.loop_nets)
+            raise DiscoveryError(
+                f"{self.cell}: loop nets {named} stay X under every input sequence from power-up, "
+                "so no input can set the loop"
+            )
+        for node in resolved:
+            for pin, key in node.moves.items():
+                after = self.node(key)
+                unknown = [net for net in states.loop_nets if after.levels[net].value == X]
+                if unknown:
+                    raise DiscoveryError(
+                        f"{self.cell}: toggling {pin} from {states.vector(node.bits)} leaves loop nets "
+                        f"{', '.join(unknown)} at X"
+                    )
+        return resolved
+
+    def _values_by_vector(self, nodes):
+        values = {}
+        for node in nodes:
+            for net in self.states.loop_nets:
+                values.setdefault((node.bits, net), set()).add(node.levels[net].value)
+        return values
+
+    def _async_active(self, bits):
+        return any(bits[self.position[pin]] == level for pin, level in self.asynchronous.items())
+
+    def _find_asynchronous(self):
+        found = {}
+        for pin, level in product(self.inputs, (0, 1)):
+            held = [node for node in self.all_resolved if node.bits[self.position[pin]] == level]
+            if not held:
+                continue
+            for net in self.states.loop_nets:
+                forced = {node.levels[net].value for node in held}
+                overall = {node.levels[net].value for node in self.all_resolved}
+                if len(forced) == 1 and len(overall) == 2:
+                    if pin in found:
+                        raise DiscoveryError(f"{self.cell}: {pin} forces the loop at both levels")
+                    found[pin] = level
+                    break
+        return found
+
+    def _set_value(self, bits, net):
+        values = self.values.get((bits, net), set())
+        return next(iter(values)) if len(values) == 1 else None
+
+    def _find_clock(self):
+        clocks = []
+        for clock in self.inputs:
+            if clock in self.asynchronous:
+                continue
+            others = [pin for pin in self.inputs if pin != clock and pin not in self.asynchronous]
+            if self._opens_loop(clock, others):
+                clocks.append(clock)
+        if not clocks:
+            forcing = ", ".join(self.asynchronous) or "none"
+            raise DiscoveryError(
+                f"{self.cell}: no input opens or closes a storage loop by its level "
+                f"(inputs that force the loop: {forcing})"
+            )
+        if len(clocks) > 1:
+            raise DiscoveryError(f"{self.cell}: several inputs open a storage loop: {', '.join(clocks)}")
+        return clocks[0]
+
+    def _opens_loop(self, clock, others):
+        for (bits, net), values in self.values.items():
+            if len(values) != 2:
+                continue
+            opened = flip(bits, self.position[clock])
+            value = self._set_value(opened, net)
+            if value is None:
+                continue
+            for pin in others:
+                moved = self._set_value(flip(opened, self.position[pin]), net)
+                if moved is not None and moved != value:
+                    return True
+        return False
+
+    def _state_nets(self):
+        states = self.states
+        found = []
+        for net in states.loop_nets:
+            seen = {}
+            for node in self.resolved:
+                outputs = tuple(node.levels[output].value for output in states.outputs)
+                if seen.setdefault((node.bits, node.levels[net].value), outputs) != outputs:
+                    break
+            else:
+                found.append(net)
+        if not found:
+            raise DiscoveryError(
+                f"{self.cell}: the outputs follow no single loop net, "
+                "so the cell holds more than one stored variable"
+            )
+        return found
+
+    def _data_table(self, rows):
+        table = {}
+        for bits, value in rows:
+            key = tuple(bits[self.position[pin]] for pin in self.data)
+            if table.setdefault(key, value) != value:
+                return None
+        return table
+
+    def _classify(self):
+        net = self.state_net
+        clock = self.position[self.clock]
+
+        # Look for a level at which the stored net follows the data
+        transparent = []
+        for level in (0, 1):
+            rows = [
+                (node.bits, node.levels[net].value)
+                for node in self.resolved if node.bits[clock] == level
+            ]
+            table = self._data_table(rows)
+            if table and len(set(table.values())) == 2:
+                transparent.append((level, table))
+        if len(transparent) == 2:
+            raise DiscoveryError(f"{self.cell}: {net} follows the data at both clock levels")
+
+        # Look for the clock change after which the stored net holds the earlier data
+        captures = []
+        for edge, level in (("rise", 0), ("fall", 1)):
+            rows = [
+                (node.bits, self.node(node.moves[self.clock]).levels[net].value)
+                for node in self.resolved if node.bits[clock] == level
+            ]
+            table = self._data_table(rows)
+            if table and len(set(table.values())) == 2:
+                captures.append((edge, table))
+
+        if transparent:
+            level, table = transparent[0]
+            self.group = "latch"
+            self.level = "high" if level == 1 else "low"
+            self.edge = None
+        elif len(captures) == 1:
+            self.group = "ff"
+            self.edge, table = captures[0]
+            self.level = None
+        else:
+            edges = " and ".join(edge for edge, _ in captures) or "no"
+            raise DiscoveryError(f"{self.cell}: {net} captures the data on {edges} clock edge")
+
+        self._check_holds()
+        self._name_variable(table)
+
+    def _check_holds(self):
+        net = self.state_net
+        clock = self.position[self.clock]
+        open_level = 1 if self.level == "high" else 0
+        for node in self.resolved:
+            for pin in self.data + [self.clock]:
+                after = self.node(node.moves[pin])
+                if after.levels[net].value == node.levels[net].value:
+                    continue
+                if self.group == "latch" and after.bits[clock] == open_level:
+                    continue
+                if self.group == "ff" and pin == self.clock and self._edge_of(node, pin) == self.edge:
+                    continue
+                raise DiscoveryError(
+                    f"{self.cell}: stored net {net} changes when {pin} toggles from "
+                    f"{self.states.vector(node.bits)} outside the clock's capture"
+                )
+
+    def _edge_of(self, node, pin):
+        return "rise" if node.bits[self.position[pin]] == 0 else "fall"
+
+    def _name_variable(self, table):
+        self.next_state, self.inverted = name_variable(self.data, table)
+
+        # Prefer a loop net that carries IQ itself over its complement
+        if self.inverted:
+            current = self.state_net
+            for net in self.candidates:
+                if all(node.levels[net].value != node.levels[current].value for node in self.all_resolved):
+                    self.state_net, self.inverted = net, False
+                    break
+
+    def stored(self, node):
+        value = node.levels[self.state_net].value
+        return 1 - value if self.inverted else value
+
+    def functions(self):
+        names = ["IQ"] + [pin for pin in self.inputs if pin not in self.asynchronous]
+        found = {}
+        for output in self.states.outputs:
+            table = {}
+            for node in self.resolved:
+                value = node.levels[output].value
+                if value == X:
+                    raise DiscoveryError(f"{self.cell}: output {output} is X in a set state")
+                bits = (self.stored(node),) + tuple(
+                    node.bits[self.position[pin]] for pin in names[1:]
+                )
+                if table.setdefault(bits, value) != value:
+                    raise DiscoveryError(
+                        f"{self.cell}: output {output} is no function of IQ and the inputs"
+                    )
+            found[output] = minimise(names, table, rename={"IQ": "IQN"})
+        return found
+
+    def clear_preset(self, functions):
+        """Return clear_preset_var1 and var2 while every asynchronous pin is active."""
+        if len(self.asynchronous) < 2:
+            return None
+        held = [
+            node for node in self.all_resolved
+            if all(node.bits[self.position[pin]] == level for pin, level in self.asynchronous.items())
+        ]
+        stored = {self.stored(node) for node in held}
+        if len(stored) != 1:
+            raise DiscoveryError(
+                f"{self.cell}: the stored value is not set while every asynchronous pin is active"
+            )
+        first = stored.pop()
+
+        # Try IQN as the complement first, then as a copy of IQ
+        for second in (1 - first, first):
+            if all(
+                evaluate(expression, {**self.states.vector(node.bits), "IQ": first, "IQN": second})
+                == node.levels[output].value
+                for node in held for output, expression in functions.items()
+            ):
+                return "HL"[1 - first], "HL"[1 - second]
+        raise DiscoveryError(
+            f"{self.cell}: the outputs fit no clear_preset values while every asynchronous pin is active"
+        )
+
+    def asynchronous_roles(self):
+        roles = {}
+        for pin, level in self.asynchronous.items():
+            held = [
+                node for node in self.all_resolved
+                if node.bits[self.position[pin]] == level
+                and not any(
+                    node.bits[self.position[other]] == active
+                    for other, active in self.asynchronous.items() if other != pin
+                )
+            ]
+            values = {self.stored(node) for node in held}
+            if len(values) != 1:
+                raise DiscoveryError(f"{self.cell}: {pin} forces a loop net but not the stored value")
+            roles[pin] = ("clear" if values.pop() == 0 else "preset", level)
+        return roles
+
+    def stages(self):
+        states = self.states
+        graph = states.model.graph
+        components = states.model.components
+        found = {}
+        for output in states.outputs:
+            component = next(item for item in components if output in item.nets)
+            sensitive = {}
+            for gate in component.inputs:
+                if gate in (graph.graph["power"], graph.graph["ground"]):
+                    continue
+                for node in self.all_resolved:
+                    levels = dict(node.levels)
+                    value = levels[gate].value
+                    if value == X:
+                        continue
+                    levels[gate] = levels[gate]._replace(value=1 - value)
+                    if evaluate_component(component, levels)[output].value != node.levels[output].value:
+                        sensitive.setdefault(gate, []).append(node)
+            candidates = sorted(sensitive, key=natural_key)
+            if len(candidates) > 1:
+                candidates = [gate for gate in candidates if self._carries_state(gate)]
+            if len(candidates) != 1:
+                named = ", ".join(sorted(sensitive, key=natural_key)) or "its gates"
+                raise DiscoveryError(f"{self.cell}: output {output} has no single driving net among {named}")
+            input_net = candidates[0]
+            senses = {
+                node.levels[output].value == node.levels[input_net].value
+                for node in sensitive[input_net]
+            }
+            if len(senses) != 1:
+                raise DiscoveryError(f"{self.cell}: stage of {output} both follows and inverts {input_net}")
+            found[output] = {
+                "net": output,
+                "input_net": input_net,
+                "side_nets": [gate for gate in sorted(component.inputs, key=natural_key) if gate != input_net],
+                "devices": component.device_names,
+                "inverting": not senses.pop(),
+            }
+        return found
+
+    def _carries_state(self, net):
+        seen = {}
+        for node in self.all_resolved:
+            value = node.levels[net].value
+            if seen.setdefault(node.bits, value) != value:
+                return True
+        return False
+
+    def events(self):
+        states = self.states
+        found = {}
+        for node in self.all_resolved:
+            for pin in self.inputs:
+                after = self.node(node.moves[pin])
+                key = (self.stored(node), node.bits, pin)
+                outputs = {}
+                for output in states.outputs:
+                    before, now = node.levels[output].value, after.levels[output].value
+                    if X in (before, now):
+                        raise DiscoveryError(
+                            f"{self.cell}: output {output} is X around toggling {pin} "
+                            f"from {states.vector(node.bits)}"
+                        )
+                    outputs[output] = "still" if before == now else ("rise" if now == 1 else "fall")
+                event = {
+                    "pin": pin,
+                    "edge": self._edge_of(node, pin),
+                    "before": states.vector(node.bits),
+                    "state": {"IQ": self.stored(node)},
+                    "reach": [states.vector(bits) for bits in node.path],
+                    "outputs": outputs,
+                }
+                if key in found:
+                    if found[key]["outputs"] != outputs:
+                        raise DiscoveryError(
+                            f"{self.cell}: toggling {pin} from {states.vector(node.bits)} with IQ={key[0]} "
+                            "moves the outputs differently from different loop states"
+                        )
+                    if len(event["reach"]) >= len(found[key]["reach"]):
+                        continue
+                found[key] = event
+        return [found[key] for key in sorted(found)]
