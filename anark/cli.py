@@ -48,7 +48,7 @@ def read_simulated(cell):
 def make_pool(kit, cell):
     from anark.spice import Cache, Pool
 
-    cache = Cache(BUILD / "cache" / f"{cell}.{kit.corner.name}.sqlite")
+    cache = Cache(BUILD / "cache" / f"{cell}.{kit.corner.name}.sqlite", kit.models, kit.osdi)
     return Pool(kit.models, kit.osdi, BUILD / "run" / cell, cache=cache)
 
 
