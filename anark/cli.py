@@ -52,13 +52,14 @@ def make_pool(kit, cell):
     return Pool(kit.models, kit.osdi, BUILD / "run" / cell, cache=cache)
 
 
-def make_bench(kit, cell):
+def make_bench(kit, cell, discovery):
     from anark.liberty import header, read_liberty
     from anark.timing.bench import Bench, Thresholds
 
     library = read_liberty(kit.seq_liberty)
     thresholds = Thresholds.from_header(header(library))
-    return Bench(read_simulated(cell), simulated_netlist(cell), kit.corner, thresholds), library
+    bench = Bench(read_simulated(cell), simulated_netlist(cell), kit.corner, thresholds, discovery["inputs"])
+    return bench, library
 
 
 # stages
@@ -84,7 +85,7 @@ def command_arcs(args, kit):
 
     discovery = load_json(cell_dir(args.cell) / "discovery.json")
     derived = derive(discovery)
-    bench, library = make_bench(kit, args.cell)
+    bench, library = make_bench(kit, args.cell, discovery)
     pool = make_pool(kit, args.cell)
     report = confirm(pool, bench, discovery, derived)
     save_json(cell_dir(args.cell) / "arcs.json", {"arcs": derived["arcs"], "rejected": derived["rejected"], "confirmation": report})
@@ -113,7 +114,7 @@ def command_confirm(args, kit):
         if not derived["arcs"] and not derived["rejected"]:
             print(f"no claim about {args.arc} in the discovery of {args.cell}")
             return 1
-    bench, _ = make_bench(kit, args.cell)
+    bench, _ = make_bench(kit, args.cell, discovery)
     report = confirm(make_pool(kit, args.cell), bench, discovery, derived)
     return 1 if report_fails(report) else 0
 
@@ -128,7 +129,7 @@ def command_timing(args, kit):
 
     discovery = load_json(cell_dir(args.cell) / "discovery.json")
     arcs = load_json(cell_dir(args.cell) / "arcs.json")
-    bench, library = make_bench(kit, args.cell)
+    bench, library = make_bench(kit, args.cell, discovery)
     pool = make_pool(kit, args.cell)
     started = time.time()
     measured = []

@@ -25,8 +25,7 @@ def test_capacitor_against_hand_calculation(tmp_path):
     print("capacitance: a 1 fF capacitor measured by charge over swing")
     kit = open_kit().check()
     cell = Cell("CAPACITOR_CASE", ["VSS", "VDD", "A", "Y"])
-    bench = Bench(cell, CASES / "capacitor_cell.sp", kit.corner, Thresholds())
-    bench.inputs = ["A"]
+    bench = Bench(cell, CASES / "capacitor_cell.sp", kit.corner, Thresholds(), ["A"])
     deck, marks = capacitance_deck(bench, discovery(), "A", 1.44 * FF)
     pool = Pool(kit.models, kit.osdi, tmp_path / "run", workers=1)
     try:

@@ -71,7 +71,10 @@ def run_deck(models, osdi, run_root, deck):
 
 
 def default_workers():
-    return int(os.environ.get("ANARK_WORKERS") or os.cpu_count() or 1)
+    # count the cores this process may use, which taskset can narrow below os.cpu_count()
+    if os.environ.get("ANARK_WORKERS"):
+        return int(os.environ["ANARK_WORKERS"])
+    return len(os.sched_getaffinity(0)) or 1
 
 
 class Pool:

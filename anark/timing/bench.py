@@ -38,12 +38,12 @@ def settle_time(load):
 
 
 class Bench:
-    def __init__(self, cell, netlist, corner, thresholds, loads=None):
+    def __init__(self, cell, netlist, corner, thresholds, inputs=None):
         self.cell = cell
         self.netlist = str(netlist)
         self.corner = corner
         self.thresholds = thresholds
-        self.inputs = [pin for pin in cell.signal_ports if pin not in (loads or {})]
+        self.inputs = list(inputs) if inputs is not None else list(cell.signal_ports)
 
     def stimulus(self, inputs):
         return Stimulus(list(inputs), self.corner.vdd)
