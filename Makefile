@@ -10,7 +10,7 @@ SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
 FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
 LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
-.PHONY: venv test sample lib check signoff signoff-full pending clean
+.PHONY: venv test sample lib check signoff signoff-full stats pending clean
 .SECONDARY:
 
 venv: $(VENV)/.installed
@@ -61,10 +61,13 @@ signoff: sample
 signoff-full: lib
 	$(SIGNOFF) run signoff/anark.full.toml
 
+stats: sample
+	$(ANARK) stats $(SAMPLE)
+
 pending: venv
 	$(PY) -m anark.pending signoff/pending
 
-check: test sample signoff pending
+check: test sample signoff stats pending
 
 clean:
 	rm -rf build

@@ -87,8 +87,12 @@ def command_arcs(args, kit):
     derived = derive(discovery)
     bench, library = make_bench(kit, args.cell, discovery)
     pool = make_pool(kit, args.cell)
+    started = time.time()
     report = confirm(pool, bench, discovery, derived)
-    save_json(cell_dir(args.cell) / "arcs.json", {"arcs": derived["arcs"], "rejected": derived["rejected"], "confirmation": report})
+    save_json(cell_dir(args.cell) / "arcs.json", {
+        "arcs": derived["arcs"], "rejected": derived["rejected"], "confirmation": report,
+        "stats": dict(pool.stats), "seconds": round(time.time() - started, 1),
+    })
     return 1 if report_fails(report) else 0
 
 
@@ -168,7 +172,7 @@ def command_timing(args, kit):
         capacitance[pin] = read_capacitance(bench, marks, result.measures)
         print(f"{args.cell}: {pin} capacitance {capacitance[pin]['capacitance']:.4f} fF")
 
-    stats = dict(pool.stats) if hasattr(pool, "stats") else {}
+    stats = dict(pool.stats)
     save_json(cell_dir(args.cell) / "tables.json", {
         "cell": args.cell, "arcs": measured, "capacitance": capacitance,
         "stats": stats, "seconds": round(time.time() - started, 1),
@@ -202,6 +206,17 @@ def command_merge(args, kit):
     print(f"wrote {out}")
 
 
+def command_stats(args, kit):
+    print("| Cell | Stage | Decks run | Cache hits | Core-seconds | Wall seconds |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for cell in args.cells:
+        for stage in ("arcs", "tables"):
+            data = load_json(BUILD / "cells" / cell / f"{stage}.json")
+            stats = data["stats"]
+            print(f"| {cell} | {stage} | {stats['decks_run']} | {stats['cache_hits']} |"
+                  f" {stats['core_seconds']:.0f} | {data['seconds']:.0f} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="anark", description="Characterise ASAP7 sequential cells")
     parser.add_argument("--version", action="version", version=__version__)
@@ -220,6 +235,7 @@ def main(argv=None):
     merge = commands.add_parser("merge")
     merge.add_argument("--profile", default="sample")
     merge.add_argument("cells", nargs="+")
+    commands.add_parser("stats").add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
     try:

@@ -83,3 +83,17 @@ def test_missing_measure_fails():
     print("arcs: a missing measure is an error, never a pass")
     with pytest.raises(KeyError):
         judge_still(0.7, {"m_pre": 0.7}, "m")
+
+
+def test_contradiction_is_reported_not_raised(capsys):
+    print("arcs: a contradicted claim is printed and fails the command")
+    from anark.cli import report_fails
+
+    report = [
+        {"claim": "CLK rise moves QN (fall)", "agrees": True, "seen": "from 0.7 V to 0 V"},
+        {"claim": "D rise never moves QN (4 states)", "agrees": False, "seen": "D rise with CLK=1: moved"},
+    ]
+    assert report_fails(report)
+    printed = capsys.readouterr().out
+    assert "CONTRADICTED: D rise never moves QN" in printed and "1 of 2 claims" in printed
+    assert not report_fails(report[:1])

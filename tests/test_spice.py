@@ -303,10 +303,11 @@ def test_cache_key_covers_simulator(tmp_path):
 # Pool
 
 def test_default_workers(monkeypatch):
+    print("\nworkers: the environment first, else the cores this process may use")
     monkeypatch.setenv("ANARK_WORKERS", "3")
     assert default_workers() == 3
     monkeypatch.delenv("ANARK_WORKERS")
-    assert default_workers() == os.cpu_count()
+    assert default_workers() == len(os.sched_getaffinity(0))
 
 
 def test_pool_two_workers(tmp_path):
