@@ -33,6 +33,10 @@ class Thresholds:
         return cls(*values)
 
 
+def deck_name(title):
+    return "".join(character if character.isalnum() or character in "._-" else "_" for character in title)
+
+
 def settle_time(load):
     return 150 * PS + 8 * PS * (load / FF)
 
@@ -59,8 +63,9 @@ class Bench:
                 names.append(node(port))
         return " ".join(names)
 
-    def deck(self, title, stimulus, loads, measures, saves, step=2 * PS):
-        sources, edges, stop = stimulus.sources()
+    def deck(self, title, stimulus, loads, measures, saves, step=2 * PS, placed=(), stop=None, vectors=()):
+        sources, edges, steps_end = stimulus.sources(placed=placed)
+        stop = stop or steps_end
         load_lines = [f"cl_{node(pin)} {node(pin)} 0 {value:.6g}" for pin, value in loads.items()]
         text = render(
             "transient",
@@ -78,7 +83,8 @@ class Bench:
             stop=f"{stop:.6g}",
             measures="\n".join(measures(edges, stop)),
         )
-        return Deck(name=title.replace(" ", "_"), text=text, files=(self.netlist,)), edges, stop
+        deck = Deck(name=deck_name(title), text=text, files=(self.netlist,), vectors=tuple(vectors))
+        return deck, edges, stop
 
     def level(self, fraction):
         return fraction * self.corner.vdd

@@ -57,8 +57,16 @@ class Stimulus:
             time += step.hold
         return points, edges, time
 
-    def sources(self, start=20 * PS):
+    def sources(self, start=20 * PS, placed=()):
         points, edges, stop = self.build(start)
+        level = {pin: pairs[-1][1] for pin, pairs in points.items()}
+        for pin in self.pins:
+            mine = [edge for edge in placed if edge.pin == pin]
+            if mine:
+                tail = placed_points(level[pin], mine, 1)[1:]
+                if tail[0][0] <= points[pin][-1][0]:
+                    raise ValueError(f"{pin}: a placed edge starts before the steps end")
+                points[pin] += tail
         lines = []
         for pin in self.pins:
             values = " ".join(f"{t:.6g} {v * self.vdd:.6g}" for t, v in points[pin])
@@ -72,3 +80,56 @@ def node(pin):
 
 def ramp_waveform(slew):
     return slew / 0.8
+
+
+@dataclass
+class Placed:
+    """An input edge at a fixed time, given by its 50% point."""
+    pin: str
+    level: int
+    midpoint: float
+    slew: float
+    mark: str = ""
+
+    @property
+    def ramp(self):
+        return self.slew / 0.8
+
+    @property
+    def start(self):
+        return self.midpoint - self.ramp / 2
+
+
+def placed_points(initial, edges, vdd):
+    """PWL points of one pin; a pulse shorter than its ramps becomes a clipped triangle."""
+    points = [(0.0, initial * vdd)]
+    level = initial
+    pending = sorted(edges, key=lambda edge: edge.midpoint)
+    index = 0
+    while index < len(pending):
+        edge = pending[index]
+        if edge.level == level:
+            raise ValueError(f"{edge.pin} is already at {level} before its edge at {edge.midpoint:.4g} s")
+        following = pending[index + 1] if index + 1 < len(pending) else None
+        end = edge.start + edge.ramp
+        if following is not None and following.start < end:
+            if abs(following.slew - edge.slew) > 1e-18:
+                raise ValueError(f"{edge.pin}: a clipped pulse needs equal slews on both edges")
+            width = following.midpoint - edge.midpoint
+            if width <= 0:
+                raise ValueError(f"{edge.pin}: pulse width {width:.4g} s is not positive")
+            share = 0.5 + width / (2 * edge.ramp)
+            peak = share if edge.level == 1 else 1 - share
+            points.append((edge.start, level * vdd))
+            points.append((edge.midpoint + width / 2, peak * vdd))
+            points.append((following.start + following.ramp, level * vdd))
+            index += 2
+            continue
+        points.append((edge.start, level * vdd))
+        points.append((end, edge.level * vdd))
+        level = edge.level
+        index += 1
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError(f"edges of one pin overlap: {points}")
+    return points
