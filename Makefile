@@ -3,14 +3,14 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
-ANARK := $(PY) -m anark.cli
+ANARK := PYTHONPATH=$(CURDIR) $(PY) -m anark.cli
 SIGNOFF ?= signoff
 
 SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
 FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
 LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
-.PHONY: venv test sample lib check signoff signoff-full stats pending clean
+.PHONY: venv test sample lib check signoff signoff-full stats bench pending clean rediscover relib confirm
 .SECONDARY:
 
 venv: $(VENV)/.installed
@@ -34,10 +34,22 @@ build/cells/%/arcs.json: build/cells/%/discovery.json
 build/cells/%/tables.json: build/cells/%/arcs.json
 	$(ANARK) timing $*
 
-build/lib/sample/cells/%.lib: build/cells/%/tables.json
+build/cells/%/constraints.sample.json: build/cells/%/arcs.json
+	$(ANARK) constraints $* --profile sample
+
+build/cells/%/constraints.full.json: build/cells/%/arcs.json
+	$(ANARK) constraints $* --profile full
+
+build/cells/%/gate.sample.json: build/cells/%/constraints.sample.json
+	$(ANARK) gate $* --profile sample
+
+build/cells/%/gate.full.json: build/cells/%/constraints.full.json
+	$(ANARK) gate $* --profile full
+
+build/lib/sample/cells/%.lib: build/cells/%/tables.json build/cells/%/gate.sample.json
 	$(ANARK) liberty $* --profile sample
 
-build/lib/full/cells/%.lib: build/cells/%/tables.json
+build/lib/full/cells/%.lib: build/cells/%/tables.json build/cells/%/gate.full.json
 	$(ANARK) liberty $* --profile full
 
 # libraries
@@ -51,6 +63,17 @@ sample: build/lib/sample/$(LIBRARY).lib
 
 lib: build/lib/full/$(LIBRARY).lib
 
+# planted discovery faults: discovery and the writer rerun over the built tables
+rediscover: venv
+	$(ANARK) discover $(CELL)
+
+relib: rediscover
+	$(ANARK) liberty $(CELL) --profile sample
+	$(ANARK) merge --profile sample $(SAMPLE)
+
+confirm: venv
+	$(ANARK) confirm $(CELL) --arc $(ARC)
+
 # tests and sign-off
 test: venv
 	$(PY) -m pytest -q -s tests
@@ -63,6 +86,9 @@ signoff-full: lib
 
 stats: sample
 	$(ANARK) stats $(SAMPLE)
+
+bench: sample
+	$(ANARK) bench $(SAMPLE)
 
 pending: venv
 	$(PY) -m anark.pending signoff/pending

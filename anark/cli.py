@@ -62,6 +62,26 @@ def make_bench(kit, cell, discovery):
     return bench, library
 
 
+class Meter:
+    """Decks, cache hits and core-seconds of each table kind."""
+
+    def __init__(self, pool):
+        self.pool = pool
+        self.kinds = {}
+        self._mark()
+
+    def _mark(self):
+        self.last = dict(self.pool.stats)
+        self.time = time.time()
+
+    def close(self, kind):
+        now = dict(self.pool.stats)
+        counts = {key: round(now[key] - self.last[key], 2) for key in now}
+        counts["wall_seconds"] = round(time.time() - self.time, 1)
+        self.kinds[kind] = counts
+        self._mark()
+
+
 # stages
 
 def command_netlist(args, kit):
@@ -88,10 +108,12 @@ def command_arcs(args, kit):
     bench, library = make_bench(kit, args.cell, discovery)
     pool = make_pool(kit, args.cell)
     started = time.time()
+    meter = Meter(pool)
     report = confirm(pool, bench, discovery, derived)
+    meter.close("confirmation")
     save_json(cell_dir(args.cell) / "arcs.json", {
         "arcs": derived["arcs"], "rejected": derived["rejected"], "confirmation": report,
-        "stats": dict(pool.stats), "seconds": round(time.time() - started, 1),
+        "stats": dict(pool.stats), "kinds": meter.kinds, "seconds": round(time.time() - started, 1),
     })
     return 1 if report_fails(report) else 0
 
@@ -136,6 +158,7 @@ def command_timing(args, kit):
     bench, library = make_bench(kit, args.cell, discovery)
     pool = make_pool(kit, args.cell)
     started = time.time()
+    meter = Meter(pool)
     measured = []
     for arc in arcs["arcs"]:
         index_1, index_2 = kit_index(library, args.cell, arc["pin"], arc["related_pin"], "cell_rise")
@@ -165,6 +188,7 @@ def command_timing(args, kit):
             "max_capacitance": max(index_2),
         })
 
+    meter.close("delay")
     capacitance = {}
     for pin in discovery["inputs"]:
         deck, marks = capacitance_deck(bench, discovery, pin, 1.44 * FF)
@@ -172,11 +196,84 @@ def command_timing(args, kit):
         capacitance[pin] = read_capacitance(bench, marks, result.measures)
         print(f"{args.cell}: {pin} capacitance {capacitance[pin]['capacitance']:.4f} fF")
 
-    stats = dict(pool.stats)
+    meter.close("capacitance")
     save_json(cell_dir(args.cell) / "tables.json", {
         "cell": args.cell, "arcs": measured, "capacitance": capacitance,
-        "stats": stats, "seconds": round(time.time() - started, 1),
+        "stats": dict(pool.stats), "kinds": meter.kinds, "seconds": round(time.time() - started, 1),
     })
+
+
+SAMPLE_GRID = [5.0, 20.0, 80.0, 320.0]
+
+
+def constraint_setup(kit, args):
+    from anark.liberty import kit_index
+    from anark.timing.bench import FF
+    from anark.timing.constraint import Constraints
+
+    discovery = load_json(cell_dir(args.cell) / "discovery.json")
+    bench, library = make_bench(kit, args.cell, discovery)
+    output = discovery["outputs"][0]
+    clock = next(pin for pin in discovery["inputs"] if discovery["pins"][pin]["role"] == "clock")
+    load = kit_index(library, args.cell, output, clock, "cell_rise")[1][0] * FF
+    return Constraints(bench, discovery, load), library, make_pool(kit, args.cell)
+
+
+def command_constraints(args, kit):
+    from anark.liberty import kit_index
+    from anark.timing.constraint import grid_tables, pulse_tables
+
+    constraints, library, pool = constraint_setup(kit, args)
+    started = time.time()
+    meter = Meter(pool)
+    if args.profile == "sample":
+        index_1 = index_2 = pulse_index = SAMPLE_GRID
+    else:
+        prefix = "rising" if constraints.active == "rise" else "falling"
+        index_1, index_2 = kit_index(library, args.cell, constraints.data[0], constraints.clock,
+                                     "rise_constraint", timing_type=f"setup_{prefix}")
+        pulse_index, _ = kit_index(library, args.cell, constraints.clock, constraints.clock,
+                                   "rise_constraint", timing_type="min_pulse_width")
+    print(f"{args.cell}: setup and hold on {len(index_1)} by {len(index_2)} slews, pulse width on {len(pulse_index)}")
+    entries, grid_trials = grid_tables(pool, constraints, index_1, index_2)
+    meter.close("setup_hold")
+    pulse, pulse_trials = pulse_tables(pool, constraints, pulse_index)
+    meter.close("min_pulse_width")
+    entries.append(pulse)
+    for entry in entries:
+        for name, table in sorted(entry["tables"].items()):
+            rows = table["values"] if "index_2" in table else [table["values"]]
+            flat = [value for row in rows for value in row]
+            print(f"  {entry['timing_type']} {entry['pin']} {name}: {min(flat):.2f} to {max(flat):.2f} ps")
+    save_json(cell_dir(args.cell) / f"constraints.{args.profile}.json", {
+        "cell": args.cell, "profile": args.profile, "entries": entries,
+        "trials": {"setup_hold": grid_trials, "min_pulse_width": pulse_trials},
+        "stats": dict(pool.stats), "kinds": meter.kinds, "seconds": round(time.time() - started, 1),
+    })
+
+
+def command_gate(args, kit):
+    from anark.timing.gate import run_gate, worst_by_table
+
+    measured = load_json(cell_dir(args.cell) / f"constraints.{args.profile}.json")
+    constraints, _, pool = constraint_setup(kit, args)
+    started = time.time()
+    meter = Meter(pool)
+    items = run_gate(pool, constraints, measured["entries"])
+    meter.close("constraint_gate")
+    for item in items:
+        print(f"{'pass' if item['passes'] else 'MISS'}: {args.cell} {item['timing_type']} {item['pin']} {item['table']}"
+              f" at {item['constrained_ps']:g}/{item['related_ps']:g} ps: table {item['table_ps']:.2f} ps,"
+              f" direct {item['direct_ps']:.2f} ps, error {item['error_ps']:+.2f} ps")
+    misses = [item for item in items if not item["passes"]]
+    save_json(cell_dir(args.cell) / f"gate.{args.profile}.json", {
+        "cell": args.cell, "profile": args.profile, "items": items, "worst": worst_by_table(items),
+        "misses": len(misses), "stats": dict(pool.stats), "kinds": meter.kinds, "seconds": round(time.time() - started, 1),
+    })
+    if misses:
+        print(f"{args.cell}: {len(misses)} of {len(items)} gate points miss the 3 ps bound")
+        return 1
+    return 0
 
 
 def command_liberty(args, kit):
@@ -184,8 +281,19 @@ def command_liberty(args, kit):
 
     discovery = load_json(cell_dir(args.cell) / "discovery.json")
     tables = load_json(cell_dir(args.cell) / "tables.json")
+    constraints = load_json(cell_dir(args.cell) / f"constraints.{args.profile}.json")
+    gate = load_json(cell_dir(args.cell) / f"gate.{args.profile}.json")
     misses = [(arc["related_pin"], arc["pin"], miss) for arc in tables["arcs"] for miss in arc["misses"]]
+    gate_misses = [item for item in gate["items"] if not item["passes"]]
     out = BUILD / "lib" / args.profile / "cells" / f"{args.cell}.lib"
+    if gate_misses:
+        if out.exists():
+            out.unlink()
+        for item in gate_misses:
+            print(f"{args.cell}: {item['timing_type']} {item['pin']} {item['table']} misses the constraint gate at"
+                  f" {item['constrained_ps']:g}/{item['related_ps']:g} ps by {item['error_ps']:+.2f} ps")
+        print(f"{args.cell} is left out of the {args.profile} library")
+        return 1
     if misses:
         if out.exists():
             out.unlink()
@@ -194,7 +302,7 @@ def command_liberty(args, kit):
                   f" measured {miss['measured_ps']:.2f} ps, table gives {miss['interpolated_ps']:.2f} ps")
         print(f"{args.cell} is left out of the {args.profile} library")
         return 0
-    record = cell_record(kit, discovery, tables)
+    record = cell_record(kit, discovery, tables, constraints["entries"])
     write_cell(kit, record, out, args.profile)
     print(f"wrote {out}")
 
@@ -206,15 +314,98 @@ def command_merge(args, kit):
     print(f"wrote {out}")
 
 
+STAGE_FILES = ("arcs.json", "tables.json", "constraints.{profile}.json", "gate.{profile}.json")
+
+
+def kind_rows(cells, profile):
+    rows = []
+    for cell in cells:
+        for name in STAGE_FILES:
+            data = load_json(BUILD / "cells" / cell / name.format(profile=profile))
+            if "kinds" not in data:
+                raise KeyError(f"{cell} {name} has no per-kind counts: rebuild it")
+            for kind, counts in data["kinds"].items():
+                rows.append((cell, kind, counts))
+    return rows
+
+
+def kind_table(rows):
+    lines = [
+        "| Cell | Table kind | Decks run | Cache hits | Core-seconds | Wall seconds |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for cell, kind, counts in rows:
+        lines.append(f"| {cell} | {kind} | {counts['decks_run']:.0f} | {counts['cache_hits']:.0f} |"
+                     f" {counts['core_seconds']:.0f} | {counts['wall_seconds']:.0f} |")
+    totals = {}
+    for cell, _, counts in rows:
+        total = totals.setdefault(cell, [0, 0.0])
+        total[0] += counts["decks_run"]
+        total[1] += counts["core_seconds"]
+    for cell, (decks, seconds) in totals.items():
+        lines.append(f"| {cell} | all | {decks:.0f} | | {seconds:.0f} | |")
+    return lines
+
+
 def command_stats(args, kit):
-    print("| Cell | Stage | Decks run | Cache hits | Core-seconds | Wall seconds |")
-    print("| --- | --- | --- | --- | --- | --- |")
+    print("\n".join(kind_table(kind_rows(args.cells, args.profile))))
+
+
+def command_gate_report(args, kit):
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    lines = [
+        "# Constraint gate",
+        "",
+        f"Written by `anark gate-report` (anark {__version__}) on {stamp} from the {args.profile} build"
+        " in `build/cells/`. Each setup and hold table is interpolated at the fixed off-grid slew pairs"
+        " of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps.",
+        "",
+        "| Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
     for cell in args.cells:
-        for stage in ("arcs", "tables"):
-            data = load_json(BUILD / "cells" / cell / f"{stage}.json")
-            stats = data["stats"]
-            print(f"| {cell} | {stage} | {stats['decks_run']} | {stats['cache_hits']} |"
-                  f" {stats['core_seconds']:.0f} | {data['seconds']:.0f} |")
+        gate = load_json(BUILD / "cells" / cell / f"gate.{args.profile}.json")
+        for item in gate["worst"]:
+            lines.append(
+                f"| {cell} | {item['timing_type']} {item['pin']} | {item['table']} |"
+                f" {item['constrained_ps']:g}/{item['related_ps']:g} | {item['table_ps']:.2f} |"
+                f" {item['direct_ps']:.2f} | {item['error_ps']:+.2f} | {'pass' if item['passes'] else 'miss'} |"
+            )
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {out}")
+
+
+def command_bench(args, kit):
+    from anark.timing.bench_run import speedup
+
+    rows = kind_rows(args.cells, args.profile)
+    workers = args.workers or len(os.sched_getaffinity(0))
+    measured = speedup(kit, args.cells[0], workers, BUILD / "bench")
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    lines = [
+        "# Benchmark",
+        "",
+        f"Written by `make bench` (anark {__version__}) on {stamp}, on a machine with"
+        f" {len(os.sched_getaffinity(0))} usable cores. The first table is read from the"
+        f" {args.profile} build in `build/cells/`, as the stages counted it. The second comes from"
+        f" {measured['decks']} decks of {args.cells[0]} run afresh with no cache.",
+        "",
+        *kind_table(rows),
+        "",
+        "| Workers | Decks | Wall seconds | Core-seconds | Speed-up | Cache hits on a second pass |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for run in measured["runs"]:
+        lines.append(f"| {run['workers']} | {measured['decks']} | {run['wall']:.1f} | {run['core']:.1f} |"
+                     f" {measured['runs'][0]['wall'] / run['wall']:.2f} | {run['hits']} of {measured['decks']} |")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"wrote {out}")
 
 
 def main(argv=None):
@@ -226,16 +417,31 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("netlist", "discover", "arcs", "timing"):
         commands.add_parser(name).add_argument("cell")
+    for name in ("constraints", "gate"):
+        command = commands.add_parser(name)
+        command.add_argument("cell")
+        command.add_argument("--profile", default="sample", choices=("sample", "full"))
     confirm = commands.add_parser("confirm")
     confirm.add_argument("cell")
     confirm.add_argument("--arc", help="RELATED:PIN, for instance CLK:QN")
     liberty = commands.add_parser("liberty")
     liberty.add_argument("cell")
-    liberty.add_argument("--profile", default="sample")
+    liberty.add_argument("--profile", default="sample", choices=("sample", "full"))
     merge = commands.add_parser("merge")
     merge.add_argument("--profile", default="sample")
     merge.add_argument("cells", nargs="+")
-    commands.add_parser("stats").add_argument("cells", nargs="+")
+    stats = commands.add_parser("stats")
+    stats.add_argument("cells", nargs="+")
+    stats.add_argument("--profile", default="sample", choices=("sample", "full"))
+    bench = commands.add_parser("bench")
+    bench.add_argument("cells", nargs="+")
+    bench.add_argument("--profile", default="sample", choices=("sample", "full"))
+    bench.add_argument("--workers", type=int, default=0)
+    bench.add_argument("--out", default="reports/bench.md")
+    gate_report = commands.add_parser("gate-report")
+    gate_report.add_argument("cells", nargs="+")
+    gate_report.add_argument("--profile", default="sample", choices=("sample", "full"))
+    gate_report.add_argument("--out", default="reports/constraint-gate.md")
     args = parser.parse_args(argv)
 
     try:
@@ -243,7 +449,7 @@ def main(argv=None):
     except KitError as error:
         print(f"anark: {error}", file=sys.stderr)
         return 2
-    handler = globals()[f"command_{args.command}"]
+    handler = globals()[f"command_{args.command.replace('-', '_')}"]
     try:
         return handler(args, kit) or 0
     except Exception as error:

@@ -22,27 +22,30 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - high
      - Sample profile with a 4 by 4 constraint grid, searches started from the neighbouring point,
        short trials from a set state, and ``make bench``.
-     - pending (``build:constraints``, ``build:bench``)
+     - ``make bench`` and ``reports/bench.md``; ``tests/test_constraint.py`` (step count)
    * - R2
      - DHLx1 setup with a wide bracket returns about 363 ps, and hold, removal and a clock gate's
        falling enable have no output edge to time.
      - high
      - Constraints judged by intended outcome: arrival for a change, final value and a 10% glitch
-       bound for a hold.
-     - pending (``build:constraints``)
+       bound for a hold. A hold is the larger of the limits from both stored values, one where
+       the output keeps its value and one where it takes the loaded value and must then stay.
+     - ``tests/test_constraint.py`` (limits just past 10%), ``tests/test_hold_point.py``; the
+       latch's criterion is pending (``build:constraints``)
    * - R3
      - A bracket that passes or fails at both ends returns its end with no error.
      - high
-     - Both ends are simulated first, and the search fails if they agree.
-     - pending (``build:constraints``)
+     - Both ends are simulated first, and the search fails if they agree. A search started from
+       its neighbour's limit may extend once to the full bracket.
+     - ``tests/test_constraint.py`` (bracket whose ends agree)
    * - R4
      - The polarity fault rebuilds from a cache that a clean clone lacks, and a failing measure
        then raises, which signoff counts as no catch.
      - high
      - Discovery faults rerun discovery and the writer over built tables. A contradicted claim is
        reported and the command exits 1, without a traceback.
-     - ``tests/test_arcs.py`` (judgement of claims); the faults are pending
-       (``build:fault:polarity``, ``build:fault:qn-sense``)
+     - ``[[fault]]`` entries ``polarity``, ``polarity_confirm`` and ``qn_sense`` in
+       ``signoff/anark.toml``, run by ``.ci/run``; ``tests/test_arcs.py``
    * - R5
      - ``remcirc`` keeps every plot, so a long session exhausts memory.
      - high
@@ -60,8 +63,8 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - medium
      - Source times are checked strictly increasing before a deck is sent, and an unlisted
        ngspice warning fails the deck.
-     - ``tests/test_spice.py``, ``tests/test_stimulus.py``; clipped pulses are pending
-       (``build:constraints``)
+     - ``tests/test_spice.py``, ``tests/test_stimulus.py``, ``tests/test_constraint.py`` (clipped
+       triangle)
    * - R8
      - A deck that includes an edited netlist by path hits the cache entry of the unedited one.
      - medium
@@ -87,14 +90,15 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - Scaling assumed minutes per job, where a flip-flop takes about 2.4 core-hours.
      - medium
      - Costs per table kind from ``make bench`` size the cluster.
-     - pending (``build:bench``)
+     - ``make bench`` and ``reports/bench.md``
    * - C1
      - Setup's 10% arrival limit measured from the later edge passes a latch whose Q is 50% late
        and a flip-flop with negative setup whose CLK to QN is 25% late.
      - high
      - Arrival is measured from the edge that launches the arc, D for a transparent latch and the
        active clock edge for flip-flop setup and recovery, and the reference uses the same edge.
-     - pending (``build:constraints``)
+     - ``anark.timing.constraint`` measures flip-flop setup and pulse width from the active clock
+       edge, ``tests/test_constraint.py``; the latch is pending (``build:constraints``)
    * - C2
      - A wider bound, up to twice the listed one, lets a cell that misses ship.
      - high
@@ -118,5 +122,6 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - medium
      - Each such figure is compared at one point with a hand calculation or a second simulation.
        The load's charge is subtracted only where the output rises.
-     - ``tests/test_capacitance.py`` (capacitance against a hand calculation); power and pulse
-       width are pending (``build:power``, ``build:constraints``)
+     - ``tests/test_capacitance.py`` (capacitance against a hand calculation),
+       ``tests/test_hold_point.py`` (a hold limit against a separate deck 1 ps either side); signoff
+       re-simulates pulse width; power is pending (``build:power``)

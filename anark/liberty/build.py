@@ -18,7 +18,7 @@ def run_comment(profile):
     return f"make {'sample' if profile == 'sample' else 'lib'}, run {stamp}, every table from ngspice runs on the kit's netlist"
 
 
-def cell_record(kit, discovery, tables):
+def cell_record(kit, discovery, tables, constraints=()):
     from anark.liberty import cell_pg_pins, read_liberty
     from anark.liberty.lef import cell_area
 
@@ -27,6 +27,10 @@ def cell_record(kit, discovery, tables):
     pins = []
     for pin in discovery["inputs"]:
         capacitance = tables["capacitance"][pin]
+        checks = [
+            {"related_pin": entry["related_pin"], "timing_type": entry["timing_type"], "tables": entry["tables"]}
+            for entry in constraints if entry["pin"] == pin
+        ]
         pins.append({
             "name": pin,
             "direction": "input",
@@ -36,6 +40,7 @@ def cell_record(kit, discovery, tables):
             "fall_capacitance": capacitance["fall_capacitance"],
             "related_power_pin": "VDD",
             "related_ground_pin": "VSS",
+            "timing": checks,
         })
     for output in discovery["outputs"]:
         timings = []

@@ -16,7 +16,13 @@ def toggled(event):
 
 
 def add_event(stimulus, event, slew, load, mark):
-    reach = event["reach"]
+    reach = [dict(vector) for vector in event["reach"]]
+
+    # drive the claimed edge from its own start level, whatever the path left behind
+    start = 0 if event["edge"] == "rise" else 1
+    if reach[-1][event["pin"]] != start:
+        reach.append({**reach[-1], event["pin"]: start})
+
     for position, vector in enumerate(reach):
         last = position == len(reach) - 1
         stimulus.add(vector, settle_time(load) if last else REACH_HOLD, REACH_SLEW)

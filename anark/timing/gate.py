@@ -1,0 +1,75 @@
+"""Constraint gate against direct bisection"""
+
+from anark.timing.constraint import (
+    FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches,
+)
+from anark.timing.interp import interpolate
+from anark.timing.stimulus import PS
+
+# inside an interval of both axes, and in the last interval, of the sample and the full grids
+GATE_POINTS = ((12.0, 30.0), (60.0, 120.0), (250.0, 250.0))
+BOUND_PS = 3.0
+
+CHECKS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
+
+
+class GateError(Exception):
+    pass
+
+
+def gate_items(entries, points=GATE_POINTS):
+    items = []
+    for entry in entries:
+        check = CHECKS.get(entry["timing_type"])
+        if check is None:
+            continue
+        for name, table in sorted(entry["tables"].items()):
+            edge = "rise" if name == "rise_constraint" else "fall"
+            for constrained, related in points:
+                if constrained in table["index_1"] or related in table["index_2"]:
+                    raise GateError(f"gate point ({constrained:g}, {related:g}) ps lies on the grid of {entry['timing_type']}")
+                value = interpolate(table["index_1"], table["index_2"], table["values"], constrained, related)
+                items.append({
+                    "pin": entry["pin"], "timing_type": entry["timing_type"], "table": name,
+                    "check": check, "edge": edge, "constrained_ps": constrained, "related_ps": related,
+                    "table_ps": value,
+                })
+    if not items:
+        raise GateError("no setup or hold table to judge")
+    return items
+
+
+def judge(items, bound=BOUND_PS):
+    for item in items:
+        item["error_ps"] = item["table_ps"] - item["direct_ps"]
+        item["passes"] = abs(item["error_ps"]) <= bound
+    return items
+
+
+def run_gate(pool, constraints, entries):
+    items = gate_items(entries)
+    searches = []
+    makes = []
+    for item in items:
+        make = make_trial(constraints, item["check"], item["pin"], item["edge"],
+                          item["constrained_ps"] * PS, item["related_ps"] * PS)
+        makes.append(make)
+    found = references(pool, constraints, [lambda make=make: make(LONG_SEPARATION) for make in makes])
+    refs = dict(enumerate(found))
+    for index, item in enumerate(items):
+        key = (item["pin"], item["timing_type"], item["table"], item["constrained_ps"], item["related_ps"])
+        searches.append(Search(key, makes[index], *FULL_BRACKET, FULL_BRACKET, reference=refs.get(index)))
+    run_searches(pool, constraints, searches)
+    for item, search in zip(items, searches):
+        item["direct_ps"] = search.passing / PS
+        item["trials"] = search.trials
+    return judge(items)
+
+
+def worst_by_table(items):
+    worst = {}
+    for item in items:
+        key = (item["pin"], item["timing_type"], item["table"])
+        if key not in worst or abs(item["error_ps"]) > abs(worst[key]["error_ps"]):
+            worst[key] = item
+    return [worst[key] for key in sorted(worst)]

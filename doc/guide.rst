@@ -1,0 +1,132 @@
+User guide
+==========
+
+Anark characterises an ASAP7 sequential cell from the kit's extracted netlist. You name the cell,
+and each stage writes its result under ``build/`` so that you can rerun any stage alone. Every
+number in the written Liberty comes from Anark's own ngspice runs on ``build/netlists/CELL.sp``,
+the netlist that signoff simulates too.
+
+Stages
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``anark netlist CELL``
+     - the kit's ``asap7sc7p5t_28_R.sp``
+     - ``build/netlists/CELL.sp``
+   * - ``anark discover CELL``
+     - the simulated netlist
+     - ``build/cells/CELL/discovery.json``
+   * - ``anark arcs CELL``
+     - discovery
+     - ``build/cells/CELL/arcs.json`` with the confirmation runs
+   * - ``anark timing CELL``
+     - arcs, the kit's header and index
+     - ``build/cells/CELL/tables.json``
+   * - ``anark constraints CELL --profile P``
+     - discovery
+     - ``build/cells/CELL/constraints.P.json``
+   * - ``anark gate CELL --profile P``
+     - constraints
+     - ``build/cells/CELL/gate.P.json``
+   * - ``anark liberty CELL --profile P``
+     - all of the above
+     - ``build/lib/P/cells/CELL.lib``
+
+``make sample`` and ``make lib`` run the stages of every cell of the profile and merge the cells
+into ``build/lib/P/asap7sc7p5t_anark_SEQ_RVT_TT.lib``.
+
+Discovery and confirmation
+--------------------------
+
+Discovery evaluates the transistors at switch level over every input vector from every reachable
+stored state. It gives the clock, the edge, the next state, each output's function and output
+stage, and a list of events: each toggle of each input from each state, with the path of vectors
+that sets that state from power-up and what every output does.
+
+``anark arcs`` turns the events into arcs and rejected pairs. Each arc is confirmed by one
+transient in which the output crosses 50% after the discovered edge. Each rejected pair is toggled
+in both directions under every side vector and stored state in one deck, and any movement beyond
+10% of the swing contradicts it. A contradiction is printed as a ``CONTRADICTED:`` line and the
+command exits 1. ``anark confirm CELL --arc CLK:QN`` repeats the runs of one pair.
+
+Delay and slew
+--------------
+
+Each point of the kit's index (input slew by load) is one deck that drives both output edges from
+a set state. Inputs are straight ramps whose 10% to 90% time is the slew, and delays run from the
+input's 50% point to the output's 50% point. Slews run from 10% to 90%. After the grid is measured,
+the midpoints of the intervals on three lines of each axis and the centre of every cell are
+measured too. A grid gains the midpoint of the worst interval where interpolation misses by more
+than half the bound (2.5% or 1 ps), at most three points per axis. A table that still misses the
+full bound leaves its cell out of the library.
+
+Constraints
+-----------
+
+Setup, hold and minimum pulse width are found by bisection, judged by the intended outcome of each
+trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Trial
+     - The cell works when
+   * - setup
+     - data moves to the new value before the active clock edge
+     - the output reaches the new value, no more than 10% later after the clock edge than at a
+       separation of 500 ps
+   * - hold
+     - data moves after the active clock edge, from both stored values
+     - where the output keeps its value, any glitch stays within 10% of the swing; where it takes
+       the loaded value, it arrives no more than 10% late and then stays within 10% of its rail
+   * - min_pulse_width
+     - a clock pulse loads new data of either value
+     - the output reaches the new value, no more than 10% later after the active edge than with a
+       wide pulse
+
+Both ends of the bracket are simulated first, and the search fails if they agree. A point starts
+from its neighbour's limit and may extend once to the full bracket (-250 ps to 450 ps, and for a
+pulse 1 ps to 2.5 times the slew plus the clock-to-output delay). A search stops at 0.2 ps or after
+12 steps. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
+uses 5, 20, 80 and 320 ps on both axes, and the full profile uses the kit's constraint index.
+
+The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120)
+and (250, 250) ps and bisects each of them directly by the same criterion. A difference over 3 ps
+fails the gate, which leaves the cell out of the library and fails ``make``.
+
+Planted faults
+--------------
+
+Signoff plants each fault of ``signoff/anark.toml`` in a copy of the project. The patches in
+``tests/faults/`` damage discovery, and their builds (``make relib`` or ``make rediscover``)
+rerun discovery and the Liberty writer over the copy's built tables without a new
+characterisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - polarity
+     - clock edges named by the level they leave
+     - signoff's logic check on DFFLQNx1's QN
+   * - polarity_confirm
+     - the same
+     - ``make confirm CELL=DFFLQNx1_ASAP7_75t_R ARC=CLK:QN``, which prints ``CONTRADICTED``
+   * - qn_sense
+     - the output function read before the output inverter
+     - signoff's logic check on DFFHQNx2's QN
+
+Budget
+------
+
+``make bench`` writes ``reports/bench.md``: decks, cache hits and core-seconds of each table kind
+of each sample cell, as the stages counted them, and the speed-up of the workers over one worker
+on a fixed set of delay decks.

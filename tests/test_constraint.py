@@ -1,0 +1,205 @@
+"""Constraint search and its criteria"""
+
+import numpy
+import pytest
+
+from anark.arcs import ArcError
+from anark.timing.constraint import (
+    STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, run_searches,
+)
+from anark.timing.stimulus import PS, Placed, placed_points
+
+
+# searches against a made-up cell whose limit is known
+
+class FakeTrial:
+    def __init__(self, value):
+        self.deck = value
+
+
+class FakePool:
+    def __init__(self):
+        self.decks = 0
+
+    def run(self, decks):
+        self.decks += len(decks)
+        return decks
+
+
+class FakeCell:
+    def __init__(self, limit):
+        self.limit = limit
+
+    def judge(self, trial, result, reference=None):
+        return Outcome(result >= self.limit)
+
+
+def search(limit, low, high, full=None):
+    found = Search(("case",), FakeTrial, low, high, full or (low, high))
+    run_searches(FakePool(), FakeCell(limit), [found])
+    return found
+
+
+def test_bisection_finds_the_limit():
+    print("search: bisection ends within 0.2 ps above the limit")
+    found = search(13.37 * PS, -100 * PS, 100 * PS)
+    assert found.passing >= 13.37 * PS
+    assert found.passing - 13.37 * PS <= 0.2 * PS
+    assert found.passing - found.failing <= 0.2 * PS
+
+
+def test_step_count_is_never_exceeded():
+    print("search: a wide bracket stops after its step count")
+    found = search(1.0 * PS, -1e6 * PS, 1e6 * PS)
+    assert found.steps == STEPS
+    assert found.trials == STEPS + 2
+    assert found.passing - found.failing > 0.2 * PS
+
+
+@pytest.mark.parametrize("limit", [-500 * PS, 500 * PS])
+def test_bracket_whose_ends_agree_fails(limit):
+    print(f"search: both ends agree with the limit at {limit / PS:g} ps")
+    with pytest.raises(SearchError):
+        search(limit, -100 * PS, 100 * PS)
+
+
+@pytest.mark.parametrize("limit", [-40 * PS, 40 * PS])
+def test_neighbour_bracket_extends_once_toward_the_limit(limit):
+    print(f"search: a neighbour's bracket that misses the limit at {limit / PS:g} ps extends to the full one")
+    found = search(limit, -5 * PS, 5 * PS, full=(-100 * PS, 100 * PS))
+    assert found.extensions == 1
+    assert 0 <= found.passing - limit <= 0.2 * PS
+
+
+def test_failed_trial_fails_the_search():
+    print("search: a trial that cannot be judged stops the search")
+
+    class Broken(FakeCell):
+        def judge(self, trial, result, reference=None):
+            raise KeyError("v(qn)")
+
+    with pytest.raises(KeyError):
+        run_searches(FakePool(), Broken(0), [Search(("case",), FakeTrial, -1 * PS, 1 * PS, (-1 * PS, 1 * PS))])
+
+
+# criteria on made-up waveforms
+
+class Corner:
+    vdd = 0.7
+
+
+class Thresholds:
+    delay = 0.5
+
+
+class Bench:
+    corner = Corner()
+    thresholds = Thresholds()
+
+    def level(self, fraction):
+        return fraction * self.corner.vdd
+
+
+class Result:
+    def __init__(self, time, value):
+        self.vectors = {"time": time, "v(qn)": value}
+
+
+def judge(time, value, kind, expected, reference=None):
+    constraints = Constraints.__new__(Constraints)
+    constraints.bench = Bench()
+    trial = Trial(deck=type("D", (), {"name": "case"})(), kind=kind, launch=100 * PS,
+                  start=50 * PS, stop=600 * PS, expected={"QN": expected}, outputs=["QN"])
+    return constraints.judge(trial, Result(numpy.array(time), numpy.array(value)), reference)
+
+
+def falling(at):
+    return [0, 50 * PS, at - 10 * PS, at + 10 * PS, 600 * PS], [0.7, 0.7, 0.7, 0.0, 0.0]
+
+
+@pytest.mark.parametrize("arrival,works", [(65.9, True), (66.1, False)])
+def test_arrival_just_past_ten_percent(arrival, works):
+    print(f"criterion: arrival {arrival} ps against a 60 ps reference")
+    time, value = falling(100 * PS + arrival * PS)
+    outcome = judge(time, value, "change", "fall", reference=60 * PS)
+    assert outcome.works is works
+    assert outcome.arrival == pytest.approx(arrival * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("glitch,works", [(0.069, True), (0.071, False)])
+def test_glitch_just_past_ten_percent(glitch, works):
+    print(f"criterion: a glitch of {glitch} V on a 0.7 V swing")
+    time = [0, 50 * PS, 200 * PS, 210 * PS, 220 * PS, 600 * PS]
+    value = [0.7, 0.7, 0.7, 0.7 - glitch, 0.7, 0.7]
+    assert judge(time, value, "keep", "still").works is works
+
+
+def test_output_that_never_arrives_fails():
+    print("criterion: an output that stays put does not take the new value")
+    time, value = [0, 600 * PS], [0.7, 0.7]
+    assert not judge(time, value, "change", "fall", reference=60 * PS).works
+
+
+def test_unset_state_is_an_error():
+    print("criterion: an output away from its rail before the trial is an error, not a fail")
+    time, value = [0, 600 * PS], [0.35, 0.35]
+    with pytest.raises(ArcError):
+        judge(time, value, "keep", "still")
+
+
+def test_missing_vector_is_an_error():
+    print("criterion: a trial without its output waveform is an error")
+    constraints = Constraints.__new__(Constraints)
+    constraints.bench = Bench()
+    trial = Trial(deck=None, kind="keep", launch=0, start=0, stop=1, expected={"QN": "still"}, outputs=["QN"])
+    result = type("R", (), {"vectors": {"time": numpy.array([0.0, 1.0])}})()
+    with pytest.raises(KeyError):
+        constraints.judge(trial, result)
+
+
+def test_trace_crossing_both_directions():
+    print("criterion: crossings by linear interpolation")
+    trace = Trace(numpy.array([0.0, 1.0, 2.0, 3.0]), numpy.array([0.0, 1.0, 1.0, 0.0]))
+    assert trace.crossing(0.5, "rise", 0.0) == pytest.approx(0.5)
+    assert trace.crossing(0.5, "fall", 0.0) == pytest.approx(2.5)
+    assert trace.crossing(0.5, "rise", 1.5) is None
+
+
+# pulses
+
+def test_pulse_shorter_than_its_edges_is_a_clipped_triangle():
+    print("pulse: 10 ps wide with 25 ps ramps peaks at 70% of the swing")
+    edges = [Placed("CLK", 1, 100 * PS, 20 * PS), Placed("CLK", 0, 110 * PS, 20 * PS)]
+    points = placed_points(0, edges, 0.7)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[1] == (pytest.approx(87.5 * PS), 0.0)
+    assert points[2] == (pytest.approx(105 * PS), pytest.approx(0.49))
+    assert points[3] == (pytest.approx(122.5 * PS), 0.0)
+
+
+def test_pulse_as_wide_as_its_ramp_is_a_trapezoid():
+    print("pulse: 25 ps wide with 25 ps ramps reaches the rail")
+    edges = [Placed("CLK", 1, 100 * PS, 20 * PS), Placed("CLK", 0, 125 * PS, 20 * PS)]
+    points = placed_points(0, edges, 0.7)
+    assert max(value for _, value in points) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("edges", [
+    [Placed("CLK", 1, 100 * PS, 20 * PS), Placed("CLK", 0, 100 * PS, 20 * PS)],
+    [Placed("CLK", 1, 100 * PS, 20 * PS), Placed("CLK", 0, 110 * PS, 40 * PS)],
+    [Placed("CLK", 0, 100 * PS, 20 * PS)],
+])
+def test_impossible_pulses_fail(edges):
+    print("pulse: zero width, unequal clipped slews and an edge to the present level fail")
+    with pytest.raises(ValueError):
+        placed_points(0, edges, 0.7)
+
+
+def test_output_that_leaves_its_new_rail_fails():
+    print("criterion: an output that arrives and is then pulled back past 10% fails")
+    time = [0, 50 * PS, 150 * PS, 170 * PS, 300 * PS, 310 * PS, 320 * PS, 600 * PS]
+    value = [0.7, 0.7, 0.7, 0.0, 0.0, 0.08, 0.0, 0.0]
+    assert not judge(time, value, "change", "fall", reference=60 * PS).works
+    value[5] = 0.06
+    assert judge(time, value, "change", "fall", reference=60 * PS).works

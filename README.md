@@ -15,7 +15,8 @@ On a fresh machine two commands do all the set-up and the work. Each makes its o
 | `make lib` | characterises the working set into `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib` |
 | `make check` | runs the tests, characterises the sample afresh into `build/lib/sample/` and signs it off |
 
-`make sample` builds only the sample library, and each stage of one cell can be rerun alone:
+`make sample` builds only the sample library, `make bench` writes `reports/bench.md`, and each
+stage of one cell can be rerun alone:
 
     make build/cells/DFFHQNx2_ASAP7_75t_R/tables.json
     .venv/bin/python -m anark.cli confirm DFFLQNx1_ASAP7_75t_R --arc CLK:QN
@@ -41,6 +42,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
 | Discovery | `anark.discover` | `build/cells/CELL/discovery.json` |
 | Arcs and confirmation | `anark.arcs` | `build/cells/CELL/arcs.json` |
 | Timing | `anark.timing` | `build/cells/CELL/tables.json` |
+| Constraints and their gate | `anark.timing` | `build/cells/CELL/constraints.PROFILE.json`, `gate.PROFILE.json` |
 | Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
 
 All simulation goes through `anark.spice`: the libngspice session, the deck templates in
@@ -51,6 +53,9 @@ The simulated netlist `build/netlists/CELL.sp` is the kit's subcircuit with thre
 names gain an N prefix because ngspice places OSDI devices only under that letter, W is dropped
 because BSIM-CMG sizes by nfin, and resistors under 0.05 ohm are raised to 0.05 ohm because
 micro-ohm values stall ngspice's step control. Signoff simulates the same file.
+
+The method, the constraint criteria and the planted faults are described in `doc/guide.rst`, and
+the design review with the test or run that covers each finding in `doc/design_review.rst`.
 
 ## Tests
 
