@@ -3,11 +3,8 @@
 import pytest
 
 from anark.arcs.confirm import confirm
-from anark.discover import discover
-from anark.kit import kit as open_kit
-from anark.netlist import read_cell, write_simulated
 from anark.spice import Pool
-from anark.timing.bench import Bench, Thresholds
+from conftest import kit_bench
 
 CELL = "DHLx1_ASAP7_75t_R"
 
@@ -15,12 +12,7 @@ CELL = "DHLx1_ASAP7_75t_R"
 @pytest.fixture(scope="module")
 def latch(tmp_path_factory):
     folder = tmp_path_factory.mktemp("latch")
-    kit = open_kit().check()
-    netlist = folder / f"{CELL}.sp"
-    write_simulated(kit.netlist, CELL, netlist)
-    cell = read_cell(netlist, CELL)
-    discovery = discover(cell)
-    bench = Bench(cell, netlist, kit.corner, Thresholds(), discovery["inputs"])
+    kit, _, discovery, bench = kit_bench(folder, CELL)
     pool = Pool(kit.models, kit.osdi, folder / "run", workers=2)
     yield bench, discovery, pool
     pool.close()

@@ -2,13 +2,11 @@
 
 import pytest
 
-from anark.discover import discover
-from anark.kit import kit as open_kit
-from anark.netlist import read_cell, write_simulated
 from anark.spice import Deck, Pool, Session, options_line
-from anark.timing.bench import FF, Bench, Thresholds
+from anark.timing.bench import FF
 from anark.timing.constraint import FULL_BRACKET, Constraints, Search, run_searches
 from anark.timing.stimulus import PS
+from conftest import kit_bench
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 SLEW = 20 * PS
@@ -44,12 +42,7 @@ cl qn 0 1.44f
 
 def test_hold_limit_against_separate_runs(tmp_path):
     print("hold: DFFHQNx2 D rising, 20 ps slews, searched and then simulated 1 ps either side")
-    kit = open_kit().check()
-    netlist = tmp_path / f"{CELL}.sp"
-    write_simulated(kit.netlist, CELL, netlist)
-    cell = read_cell(netlist, CELL)
-    discovery = discover(cell)
-    bench = Bench(cell, netlist, kit.corner, Thresholds(), discovery["inputs"])
+    kit, netlist, discovery, bench = kit_bench(tmp_path, CELL)
     constraints = Constraints(bench, discovery, 1.44 * FF)
     with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
         search = Search(("hold",), lambda value: constraints.hold("D", "rise", SLEW, SLEW, value),

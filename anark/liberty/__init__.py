@@ -1,3 +1,5 @@
+"""Liberty reading and writing"""
+
 from anark.liberty.reader import (
     Group,
     LibertyError,

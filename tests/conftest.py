@@ -1,0 +1,16 @@
+"""Shared test set-up"""
+
+from anark.discover import discover
+from anark.kit import kit as open_kit
+from anark.netlist import read_cell, write_simulated
+from anark.timing.bench import Bench, Thresholds
+
+
+def kit_bench(folder, name):
+    """Write a kit cell's simulated netlist into folder and give its kit, discovery and bench."""
+    kit = open_kit().check()
+    netlist = folder / f"{name}.sp"
+    write_simulated(kit.netlist, name, netlist)
+    cell = read_cell(netlist, name)
+    discovery = discover(cell)
+    return kit, netlist, discovery, Bench(cell, netlist, kit.corner, Thresholds(), discovery["inputs"])
