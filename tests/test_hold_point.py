@@ -1,7 +1,5 @@
 """A hold limit against a separate simulation either side of it"""
 
-import pytest
-
 from anark.spice import Deck, Pool, Session, options_line
 from anark.timing.bench import FF
 from anark.timing.constraint import FULL_BRACKET, Constraints, Search, run_searches
