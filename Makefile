@@ -6,11 +6,11 @@ PY := $(VENV)/bin/python
 ANARK := PYTHONPATH=$(CURDIR) $(PY) -m anark.cli
 SIGNOFF ?= signoff
 
-SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
-FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R
+SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
+FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
-.PHONY: venv test sample lib check signoff signoff-full stats bench pending clean rediscover relib confirm
+.PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm
 .SECONDARY:
 
 venv: $(VENV)/.installed
@@ -89,6 +89,12 @@ stats: sample
 
 bench: sample
 	$(ANARK) bench $(SAMPLE)
+
+build/cells/%/findings.full.txt: build/lib/full/cells/%.lib
+	$(ANARK) compare $* --profile full
+
+findings: $(foreach cell,$(FULL),build/cells/$(cell)/findings.full.txt)
+	$(ANARK) findings --profile full $(FULL)
 
 pending: venv
 	$(PY) -m anark.pending signoff/pending

@@ -12,6 +12,7 @@ from anark.kit import KitError, kit as open_kit
 
 BUILD = Path("build")
 BOUND_PCT = 5.0
+ASYNCHRONOUS = ("clear", "preset")
 BOUND_PS = 2.0
 
 
@@ -148,6 +149,7 @@ def command_confirm(args, kit):
 def command_timing(args, kit):
     from anark.liberty import kit_index
     from anark.timing.capacitance import capacitance_deck, read_capacitance
+    from anark.arcs import side_sets
     from anark.timing.delay import TABLES, arc_deck, read_point
     from anark.timing.refine import refine
     from anark.timing.stimulus import PS
@@ -161,17 +163,30 @@ def command_timing(args, kit):
     meter = Meter(pool)
     measured = []
     for arc in arcs["arcs"]:
+        if discovery["pins"][arc["related_pin"]]["role"] in ASYNCHRONOUS:
+            print(f"{args.cell}: {arc['related_pin']} to {arc['pin']} is asynchronous and not measured yet")
+            continue
         index_1, index_2 = kit_index(library, args.cell, arc["pin"], arc["related_pin"], "cell_rise")
         print(f"{args.cell}: {arc['related_pin']} to {arc['pin']} on {len(index_1)} by {len(index_2)} points")
 
-        def measure(points, arc=arc):
+        sets = side_sets(arc)
+        if len(sets) > 1:
+            print(f"  {len(sets)} side states, the slowest kept at each point")
+
+        def measure(points, arc=arc, sets=sets):
             decks, meta = [], []
             for slew, load in points:
-                deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF)
-                decks.append(deck)
-                meta.append((edges, marks))
+                for events in sets:
+                    deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF, events)
+                    decks.append(deck)
+                    meta.append((edges, marks))
             results = pool.run(decks)
-            return [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
+            found = [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
+            width = len(sets)
+            return [
+                {name: max(item[name] for item in found[start:start + width]) for name in TABLES}
+                for start in range(0, len(found), width)
+            ]
 
         refined = refine(measure, index_1, index_2, TABLES, BOUND_PCT, BOUND_PS)
         print(f"  added {refined.added[0]} slews and {refined.added[1]} loads, {len(refined.misses)} misses left")
@@ -223,6 +238,15 @@ def command_constraints(args, kit):
     from anark.liberty import kit_index
     from anark.timing.constraint import grid_tables, pulse_tables
 
+    from anark.timing.constraint import unsupported
+
+    reason = unsupported(load_json(cell_dir(args.cell) / "discovery.json"))
+    if reason:
+        print(f"{args.cell}: no constraint tables, because {reason}")
+        save_json(cell_dir(args.cell) / f"constraints.{args.profile}.json", {
+            "cell": args.cell, "profile": args.profile, "entries": [], "not_built": reason, "kinds": {},
+        })
+        return 0
     constraints, library, pool = constraint_setup(kit, args)
     started = time.time()
     meter = Meter(pool)
@@ -256,6 +280,13 @@ def command_gate(args, kit):
     from anark.timing.gate import run_gate, worst_by_table
 
     measured = load_json(cell_dir(args.cell) / f"constraints.{args.profile}.json")
+    if "not_built" in measured:
+        print(f"{args.cell}: the constraint gate has nothing to judge, because {measured['not_built']}")
+        save_json(cell_dir(args.cell) / f"gate.{args.profile}.json", {
+            "cell": args.cell, "profile": args.profile, "items": [], "worst": [], "misses": 0,
+            "not_built": measured["not_built"], "kinds": {},
+        })
+        return 0
     constraints, _, pool = constraint_setup(kit, args)
     started = time.time()
     meter = Meter(pool)
@@ -305,6 +336,42 @@ def command_liberty(args, kit):
     record = cell_record(kit, discovery, tables, constraints["entries"])
     write_cell(kit, record, out, args.profile)
     print(f"wrote {out}")
+
+
+def command_compare(args, kit):
+    from anark.arcs.compare import findings, kit_cell, timing_arcs, write_findings
+    from anark.liberty import read_liberty
+
+    discovery = load_json(cell_dir(args.cell) / "discovery.json")
+    written = BUILD / "lib" / args.profile / "cells" / f"{args.cell}.lib"
+    if not written.is_file():
+        raise FileNotFoundError(f"{written} is missing: the cell has no written Liberty to compare")
+    ours = timing_arcs(kit_cell(read_liberty(written), args.cell))
+    lines = findings(args.cell, discovery, read_liberty(kit.seq_liberty), ours)
+    out = write_findings(cell_dir(args.cell) / f"findings.{args.profile}.txt", lines)
+    for line in lines:
+        print(line)
+    print(f"{args.cell}: {len(lines)} findings against the kit, in {out}")
+
+
+def command_findings(args, kit):
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    lines = [
+        f"# Differences from the kit's {kit.seq_liberty.name}, one a line, written by anark findings"
+        f" (anark {__version__}) on {stamp} from the {args.profile} build. Behaviour is compared by"
+        " replaying every discovered event through the kit's Liberty model, and arcs by pin, related pin,"
+        " timing type, sense and when.",
+    ]
+    for cell in args.cells:
+        path = cell_dir(cell) / f"findings.{args.profile}.txt"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing: run anark compare {cell} first")
+        found = path.read_text().splitlines()
+        lines += found if found else [f"{cell}: no difference"]
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print(f"wrote {out}, {len(lines) - 1} lines")
 
 
 def command_merge(args, kit):
@@ -438,6 +505,13 @@ def main(argv=None):
     bench.add_argument("--profile", default="sample", choices=("sample", "full"))
     bench.add_argument("--workers", type=int, default=0)
     bench.add_argument("--out", default="reports/bench.md")
+    compare = commands.add_parser("compare")
+    compare.add_argument("cell")
+    compare.add_argument("--profile", default="full", choices=("sample", "full"))
+    found = commands.add_parser("findings")
+    found.add_argument("cells", nargs="+")
+    found.add_argument("--profile", default="full", choices=("sample", "full"))
+    found.add_argument("--out", default="reports/findings.txt")
     gate_report = commands.add_parser("gate-report")
     gate_report.add_argument("cells", nargs="+")
     gate_report.add_argument("--profile", default="sample", choices=("sample", "full"))
@@ -455,7 +529,9 @@ def main(argv=None):
     except Exception as error:
         from anark.netlist import NetlistError
 
-        known = (NetlistError, FileNotFoundError, KitError)
+        from anark.arcs.compare import CompareError
+
+        known = (NetlistError, FileNotFoundError, KitError, CompareError)
         try:
             from anark.discover import DiscoveryError
             from anark.spice import SimulationError

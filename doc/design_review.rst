@@ -75,12 +75,14 @@ covering test is named as pending, with its row in ``signoff/pending``.
        allows.
      - medium
      - Every allowed side state is measured and the slowest kept, with a split by ``when``.
-     - pending (``build:when-arcs``)
+     - Delay tables keep the slowest side state at every point (``anark.arcs.side_sets``);
+       asynchronous arcs and the split by ``when`` are pending (``build:when-arcs``)
    * - R10
      - A flip-flop stored as IQ with "D" differs by truth table from the kit's IQN with "!D".
      - medium
      - Kit comparison by behaviour, and asynchronous timing types from the output's edge.
-     - pending (``build:kit-comparison``)
+     - ``tests/test_compare.py``, ``reports/findings.txt``; asynchronous timing types are pending
+       (``build:when-arcs``)
    * - R11
      - Grid refinement has no count limit.
      - medium

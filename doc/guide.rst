@@ -48,6 +48,40 @@ stored state. It gives the clock, the edge, the next state, each output's functi
 stage, and a list of events: each toggle of each input from each state, with the path of vectors
 that sets that state from power-up and what every output does.
 
+Discovery names the storage by Liberty's own groups and the pins by their roles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Storage
+     - Found as
+     - Written as
+   * - flip-flop
+     - the stored value takes the earlier data only at one clock change
+     - ``ff`` with ``clocked_on`` and ``next_state``
+   * - latch
+     - the stored value follows the data while the clock is at one level
+     - ``latch`` with ``enable`` and ``data_in``
+   * - clock gate
+     - a latch whose stored value gates the clock at the output
+     - ``latch``, ``clock_gating_integrated_cell`` and the ``clock_gate_*_pin`` flags
+   * - asynchronous pins
+     - inputs that force the stored value whatever the clock does
+     - ``clear``, ``preset`` and, where both can be active, ``clear_preset_var1`` and ``var2``
+   * - scan mux
+     - an input that selects which of two data inputs reaches the loop
+     - ``next_state`` such as ``(!SE&D)|(SE&SI)``
+
+The enable and test inputs of a clock gate enter its latch as an OR, so behaviour cannot tell
+them apart. There the input named SE, the library's scan-enable name, is taken as the test pin,
+and without such a pin discovery refuses the cell.
+
+``anark compare CELL`` replays every discovered event through the kit's Liberty model of the same
+cell and compares the outputs, and compares the arc sets by pin, related pin, timing type, sense and
+``when``. Each difference is one line, and ``make findings`` gathers them into
+``reports/findings.txt``. Because both sides are compared by behaviour, a kit cell that stores IQN
+with next state "!D" matches a discovery that stores IQ with "D".
+
 ``anark arcs`` turns the events into arcs and rejected pairs. Each arc is confirmed by one
 transient in which the output crosses 50% after the discovered edge. Each rejected pair is toggled
 in both directions under every side vector and stored state in one deck, and any movement beyond
@@ -58,7 +92,9 @@ Delay and slew
 --------------
 
 Each point of the kit's index (input slew by load) is one deck that drives both output edges from
-a set state. Inputs are straight ramps whose 10% to 90% time is the slew, and delays run from the
+a set state. Where an arc responds in more than one side state, such as CLK to QN of a scan
+flip-flop with SE at either level, each side state has its own deck and the slowest value is kept
+at every point. Inputs are straight ramps whose 10% to 90% time is the slew, and delays run from the
 input's 50% point to the output's 50% point. Slews run from 10% to 90%. After the grid is measured,
 the midpoints of the intervals on three lines of each axis and the centre of every cell are
 measured too. A grid gains the midpoint of the worst interval where interpolation misses by more
@@ -90,14 +126,17 @@ trial.
      - the output reaches the new value, no more than 10% later after the active edge than with a
        wide pulse
 
-Both ends of the bracket are simulated first, and the search fails if they agree. A point starts
-from its neighbour's limit and may extend once to the full bracket (-250 ps to 450 ps, and for a
-pulse 1 ps to 2.5 times the slew plus the clock-to-output delay). A search stops at 0.2 ps or after
-12 steps. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
+Both ends of the bracket are simulated first. The first point of a table starts from the full
+bracket (-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the clock-to-output
+delay). Every other point starts from a narrow bracket around the limit that its measured
+neighbours predict. Where both ends agree, the bracket moves past the agreeing end, twice as wide
+each time and at the third move to the end of the full bracket, and the search fails when both
+ends of the full bracket agree. A search stops at 0.2 ps or after 12 bisection steps. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
 uses 5, 20, 80 and 320 ps on both axes, and the full profile uses the kit's constraint index.
 
 The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120)
-and (250, 250) ps and bisects each of them directly by the same criterion. A difference over 3 ps
+and (250, 250) ps and bisects each of them directly by the same criterion, from a 10 ps bracket
+around the table's value that widens as above where its ends agree. A difference over 3 ps
 fails the gate, which leaves the cell out of the library and fails ``make``.
 
 Planted faults
@@ -123,6 +162,9 @@ characterisation.
    * - qn_sense
      - the output function read before the output inverter
      - signoff's logic check on DFFHQNx2's QN
+   * - latch_edge
+     - a transparent latch marked as a flip-flop on its opening edge
+     - signoff's logic check on DHLx1's Q
 
 Budget
 ------

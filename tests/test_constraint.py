@@ -63,12 +63,19 @@ def test_bracket_whose_ends_agree_fails(limit):
         search(limit, -100 * PS, 100 * PS)
 
 
-@pytest.mark.parametrize("limit", [-40 * PS, 40 * PS])
-def test_neighbour_bracket_extends_once_toward_the_limit(limit):
-    print(f"search: a neighbour's bracket that misses the limit at {limit / PS:g} ps extends to the full one")
+@pytest.mark.parametrize("limit,extensions", [(-40 * PS, 2), (40 * PS, 2), (-99 * PS, 3), (99 * PS, 3)])
+def test_neighbour_bracket_extends_toward_the_limit(limit, extensions):
+    print(f"search: a neighbour's bracket that misses the limit at {limit / PS:g} ps widens toward it")
     found = search(limit, -5 * PS, 5 * PS, full=(-100 * PS, 100 * PS))
-    assert found.extensions == 1
+    assert found.extensions == extensions
     assert 0 <= found.passing - limit <= 0.2 * PS
+
+
+@pytest.mark.parametrize("limit", [-150 * PS, 150 * PS])
+def test_limit_outside_the_full_bracket_fails_after_extending(limit):
+    print(f"search: a limit at {limit / PS:g} ps outside the full bracket fails once the full end agrees")
+    with pytest.raises(SearchError):
+        search(limit, -5 * PS, 5 * PS, full=(-100 * PS, 100 * PS))
 
 
 def test_failed_trial_fails_the_search():
@@ -203,3 +210,24 @@ def test_output_that_leaves_its_new_rail_fails():
     assert not judge(time, value, "change", "fall", reference=60 * PS).works
     value[5] = 0.06
     assert judge(time, value, "change", "fall", reference=60 * PS).works
+
+
+def roles(group, **pins):
+    return {
+        "storage": {"group": group},
+        "inputs": list(pins),
+        "pins": {pin: {"role": role} for pin, role in pins.items()},
+    }
+
+
+def test_constraint_support():
+    print("constraints: which cells can be measured yet")
+    from anark.timing.constraint import unsupported
+
+    assert unsupported(roles("ff", CLK="clock", D="data")) is None
+    assert "latch" in unsupported(roles("latch", CLK="clock", D="data"))
+    assert "clock_gate" in unsupported(roles("clock_gate", CLK="clock", ENA="clock_gate_enable"))
+    reason = unsupported(roles("ff", CLK="clock", D="data", SE="scan_enable", SI="scan_in"))
+    assert "SE" in reason and "SI" in reason
+    assert "RESETN" in unsupported(roles("ff", CLK="clock", D="data", RESETN="clear"))
+    assert "more than one" in unsupported(roles("ff", CLK="clock", D="data", E="data"))

@@ -2,14 +2,18 @@
 
 import json
 import random
+import re
 from dataclasses import replace
+from itertools import product
 from pathlib import Path
 
 import pytest
 
 from anark.discover import DiscoveryError, SettleError, discover
 from anark.discover.ccc import ccc_graph, components_of, evaluation_order, storage_loops
-from anark.discover.explore import StateGraph, evaluate, minimise, name_variable
+from anark.discover.explore import (
+    StateGraph, evaluate, find_scan_mux, gate_test_pin, held_code, minimise, name_variable,
+)
 from anark.discover.switch import DRIVEN, STORED, SUPPLY, X, Level, SwitchModel, evaluate_component
 from anark.kit import kit
 from anark.netlist.model import Cell, Device
@@ -20,6 +24,58 @@ FLOPS = {"rise": ("dff_rise.cdl", "DFFR_CASE"), "fall": ("dff_fall.cdl", "DFFF_C
 KIT_FLOPS = {
     "DFFHQNx2_ASAP7_75t_R": ("rise", ["M11", "M12", "M24", "M25"]),
     "DFFLQNx1_ASAP7_75t_R": ("fall", ["M11", "M23"]),
+}
+LIBERTY_KEYS = (
+    "group", "clocked_on", "next_state", "edge", "enable", "data_in", "level", "clear", "preset",
+    "clear_preset_var1", "clear_preset_var2", "clock_gating_integrated_cell", "function",
+)
+LATCH = {
+    "storage": {"group": "latch", "enable": "CLK", "data_in": "D", "level": "high"},
+    "roles": {"CLK": "clock", "D": "data", "Q": "output"},
+    "functions": {"Q": "IQ"},
+}
+CLOCK_GATE = {
+    "storage": {
+        "group": "clock_gate", "enable": "!CLK", "data_in": "ENA|SE", "level": "low",
+        "clock_gating_integrated_cell": "latch_posedge_precontrol", "function": "IQ&CLK",
+    },
+    "roles": {"ENA": "clock_gate_enable", "SE": "clock_gate_test", "CLK": "clock", "GCLK": "clock_gate_out"},
+    "functions": {"GCLK": "IQ&CLK"},
+}
+SCAN = {
+    "storage": {"group": "ff", "clocked_on": "CLK", "next_state": "(!SE&D)|(SE&SI)", "edge": "rise"},
+    "roles": {"CLK": "clock", "SE": "scan_enable", "D": "data", "SI": "scan_in", "QN": "output"},
+    "functions": {"QN": "IQN"},
+}
+CASES_EXPECTED = {
+    "DLH_CASE": ("latch_high.cdl", LATCH),
+    "ICG_CASE": ("clock_gate.cdl", CLOCK_GATE),
+    "SDFF_CASE": ("scan_flop.cdl", SCAN),
+    "DFFSR_CASE": ("dff_set_reset.cdl", {
+        "storage": {
+            "group": "ff", "clocked_on": "CLK", "next_state": "D", "edge": "rise", "clear": "!RESETN",
+            "preset": "!SETN", "clear_preset_var1": "L", "clear_preset_var2": "L",
+        },
+        "roles": {"CLK": "clock", "D": "data", "SETN": "preset", "RESETN": "clear", "Q": "output", "QN": "output"},
+        "functions": {"Q": "IQ", "QN": "IQN"},
+    }),
+}
+KIT_EXPECTED = {
+    "DHLx1_ASAP7_75t_R": LATCH,
+    "ICGx2_ASAP7_75t_R": CLOCK_GATE,
+    "SDFHx1_ASAP7_75t_R": SCAN,
+    "DFFASRHQNx1_ASAP7_75t_R": {
+        "storage": {
+            "group": "ff", "clocked_on": "CLK", "next_state": "D", "edge": "rise", "clear": "!RESETN",
+            "preset": "!SETN", "clear_preset_var1": "H", "clear_preset_var2": "L",
+        },
+        "roles": {"CLK": "clock", "D": "data", "RESETN": "clear", "SETN": "preset", "QN": "output"},
+        "functions": {"QN": "IQN"},
+    },
+}
+FLAGS = {
+    "clock": "clock_gate_clock_pin", "clock_gate_enable": "clock_gate_enable_pin",
+    "clock_gate_test": "clock_gate_test_pin", "clock_gate_out": "clock_gate_out_pin",
 }
 
 
@@ -36,6 +92,19 @@ def flops():
 def kit_flops():
     netlist = kit().netlist
     cells = {name: read_cell(netlist, name) for name in KIT_FLOPS}
+    return {name: (cell, discover(cell)) for name, cell in cells.items()}
+
+
+@pytest.fixture(scope="module")
+def kit_cells():
+    netlist = kit().netlist
+    cells = {name: read_cell(netlist, name) for name in KIT_EXPECTED}
+    return {name: (cell, discover(cell)) for name, cell in cells.items()}
+
+
+@pytest.fixture(scope="module")
+def cases():
+    cells = {name: case(file, name) for name, (file, _) in CASES_EXPECTED.items()}
     return {name: (cell, discover(cell)) for name, cell in cells.items()}
 
 
@@ -56,6 +125,13 @@ def check_flop_events(result, edge):
     assert storage["next_state"] == "D"
 
 
+def reach(model, vectors):
+    levels = model.power_up()
+    for vector in vectors:
+        levels = model.settle(levels, vector)
+    return levels
+
+
 def replay(cell, result):
     """Drive every event's reach from power-up and return the stored values and responses."""
     model = SwitchModel(ccc_graph(cell))
@@ -63,17 +139,39 @@ def replay(cell, result):
     flipped = result["storage"]["state_net_inverted"]
     seen = []
     for event in result["events"]:
-        levels = model.power_up()
-        for vector in event["reach"]:
-            levels = model.settle(levels, vector)
+        levels = reach(model, event["reach"])
         stored = levels[net].value
         stored = 1 - stored if flipped else stored
         toggled = dict(event["before"], **{event["pin"]: 1 - event["before"][event["pin"]]})
         after = model.settle(levels, toggled)
-        before_out, after_out = levels["QN"].value, after["QN"].value
-        response = "still" if before_out == after_out else ("rise" if after_out == 1 else "fall")
-        seen.append((event["reach"][-1] == event["before"], stored == event["state"]["IQ"], response == event["outputs"]["QN"]))
+        responses = {}
+        for output in result["outputs"]:
+            before_out, after_out = levels[output].value, after[output].value
+            responses[output] = "still" if before_out == after_out else ("rise" if after_out == 1 else "fall")
+        seen.append((event["reach"][-1] == event["before"], stored == event["state"]["IQ"], responses == event["outputs"]))
     return seen
+
+
+def check_expected(result, expected):
+    storage = result["storage"]
+    assert {key: storage.get(key) for key in LIBERTY_KEYS} == {
+        key: expected["storage"].get(key) for key in LIBERTY_KEYS
+    }
+    assert storage["variables"] == ["IQ", "IQN"]
+    assert {pin: item["role"] for pin, item in result["pins"].items()} == expected["roles"]
+    assert result["functions"] == expected["functions"]
+    gate = storage["group"] == "clock_gate"
+    for pin, item in result["pins"].items():
+        flags = {key for key in item if key.startswith("clock_gate_")}
+        assert flags == ({FLAGS[item["role"]]} if gate else set()), (pin, item)
+    assert json.loads(json.dumps(result)) == result
+
+
+def events_of(result, pin, **before):
+    return [
+        event for event in result["events"]
+        if event["pin"] == pin and all(event["before"][name] == value for name, value in before.items())
+    ]
 
 
 # Hand-written flip-flops
@@ -168,12 +266,214 @@ def test_kit_flops(kit_flops, name):
     assert json.loads(json.dumps(result)) == result
 
 
+# Hand-written latch, clock gate, scan and set-reset cells
+
+@pytest.mark.parametrize("name", sorted(CASES_EXPECTED))
+def test_case_cells(cases, name):
+    print(f"discovery: hand-written {name}, storage, roles and replayed reaches")
+    cell, result = cases[name]
+    check_expected(result, CASES_EXPECTED[name][1])
+    rows = replay(cell, result)
+    assert rows and all(all(row) for row in rows)
+
+
+def test_latch_follows_only_while_open(cases):
+    print("discovery: latch follows D while CLK is high and holds it once CLK is low")
+    _, result = cases["DLH_CASE"]
+    for event in events_of(result, "D"):
+        moved = event["outputs"]["Q"]
+        if event["before"]["CLK"] == 1:
+            assert moved == ("fall" if event["before"]["D"] else "rise"), event
+        else:
+            assert moved == "still", event
+    for event in events_of(result, "CLK", CLK=1):
+        assert event["outputs"]["Q"] == "still", event
+    for event in events_of(result, "CLK", CLK=0):
+        differs = event["before"]["D"] != event["state"]["IQ"]
+        assert event["outputs"]["Q"] == (("rise" if event["before"]["D"] else "fall") if differs else "still")
+
+
+def test_clock_gate_holds_enable_while_clock_high(cases):
+    print("discovery: clock gate, ENA and SE changing while CLK is high leave GCLK still")
+    cell, result = cases["ICG_CASE"]
+    for pin in ("ENA", "SE"):
+        for event in events_of(result, pin):
+            assert event["outputs"]["GCLK"] == "still", event
+    for event in events_of(result, "CLK"):
+        opened = event["state"]["IQ"] == 1
+        edge = "rise" if event["before"]["CLK"] == 0 else "fall"
+        assert event["outputs"]["GCLK"] == (edge if opened else "still"), event
+
+    # Raise ENA after a closed clock's rise, then cycle the clock
+    model = SwitchModel(ccc_graph(cell))
+    closed = next(event for event in events_of(result, "ENA", CLK=1, ENA=0, SE=0) if event["state"]["IQ"] == 0)
+    levels = reach(model, closed["reach"])
+    net = result["storage"]["state_net"]
+    steps = [({"ENA": 1, "SE": 0, "CLK": 1}, 0, 0), ({"ENA": 1, "SE": 0, "CLK": 0}, 1, 0), ({"ENA": 1, "SE": 0, "CLK": 1}, 1, 1)]
+    for vector, stored, gated in steps:
+        levels = model.settle(levels, vector)
+        assert (levels[net].value, levels["GCLK"].value) == (stored, gated), vector
+
+
+def test_clock_gate_variants(cases):
+    print("discovery: clock gate without a test pin, with an unnamed test pin, glitching and inverted")
+    cell, _ = cases["ICG_CASE"]
+    tied = replace(cell, ports=[port for port in cell.ports if port != "SE"],
+                   devices=[replace(device, gate="VSS") if device.gate == "SE" else device for device in cell.devices])
+    result = discover(tied)
+    assert result["storage"]["clock_gating_integrated_cell"] == "latch_posedge"
+    assert result["storage"]["data_in"] == "ENA"
+    assert {pin: item["role"] for pin, item in result["pins"].items()} == {
+        "ENA": "clock_gate_enable", "CLK": "clock", "GCLK": "clock_gate_out",
+    }
+
+    renamed = replace(cell, ports=["TE" if port == "SE" else port for port in cell.ports],
+                      devices=[replace(device, gate="TE") if device.gate == "SE" else device for device in cell.devices])
+    with pytest.raises(DiscoveryError, match="ENA and TE enter the clock gate's latch alike and neither is SE"):
+        discover(renamed)
+
+    phases = {"clkn": "clkp", "clkp": "clkn"}
+    swapped = replace(cell, devices=[
+        replace(device, gate=phases[device.gate]) if device.name in ("MT0", "MT1", "MF0", "MF2") else device
+        for device in cell.devices
+    ])
+    with pytest.raises(DiscoveryError, match="GCLK follows the open latch at CLK=1"):
+        discover(swapped)
+
+    unbuffered = replace(cell, devices=[
+        replace(device, drain="GCLK" if device.drain == "g" else device.drain)
+        for device in cell.devices if device.name not in ("MO0", "MO1")
+    ])
+    with pytest.raises(DiscoveryError, match=re.escape("GCLK = !CLK|IQN passes CLK in no form of a clock gate")):
+        discover(unbuffered)
+
+
+def test_gate_test_pin_in_both_orders():
+    print("logic: clock gate test pin from the latch data, in both pin orders")
+    either = {(a, b): a | b for a in (0, 1) for b in (0, 1)}
+    assert gate_test_pin("C", ["ENA", "SE"], either) == "SE"
+    assert gate_test_pin("C", ["SE", "ENA"], either) == "SE"
+    one_sided = {(test, enable): test | (1 - enable) for test in (0, 1) for enable in (0, 1)}
+    assert gate_test_pin("C", ["TE", "EN"], one_sided) == "TE"
+    assert gate_test_pin("C", ["EN", "TE"], {(b, a): value for (a, b), value in one_sided.items()}) == "TE"
+    with pytest.raises(DiscoveryError, match="neither is SE"):
+        gate_test_pin("C", ["EN", "TE"], either)
+    with pytest.raises(DiscoveryError, match="neither EN nor SE holds"):
+        gate_test_pin("C", ["EN", "SE"], {(a, b): a & b for a in (0, 1) for b in (0, 1)})
+
+
+def test_scan_enable_unknown(cases):
+    print("discovery: scan enable at X gives X wherever D and SI differ")
+    cell, result = cases["SDFF_CASE"]
+    model = SwitchModel(ccc_graph(cell))
+    net = result["storage"]["state_net"]
+    seen = {}
+    for start in (0, 1):
+        event = next(event for event in events_of(result, "CLK", CLK=0) if event["state"]["IQ"] == start)
+        for d, si in product((0, 1), repeat=2):
+            levels = reach(model, event["reach"])
+            for clock in (0, 1):
+                levels = model.settle(levels, {"CLK": clock, "SE": X, "D": d, "SI": si})
+            seen[start, d, si] = levels[net].value
+            if d != si:
+                assert levels[net].value == X and levels["QN"].value == X
+            else:
+                assert levels[net].value in (d, X)
+    print(f"  stored after the edge by (start, D, SI): {seen}")
+
+
+def test_scan_mux_in_both_orders():
+    print("logic: scan select and scan input from next_state, either select polarity")
+    assert find_scan_mux("C", ["SE", "D", "SI"], "(!SE&D)|(SE&SI)") == ("SE", "SI", "D")
+    assert find_scan_mux("C", ["SI", "D", "SE"], "(!SE&D)|(SE&SI)") == ("SE", "SI", "D")
+    assert find_scan_mux("C", ["SE", "D", "SI"], "(SE&D)|(!SE&SI)") == ("SE", "D", "SI")
+    assert find_scan_mux("C", ["A", "B", "C"], "A|(B&C)") is None
+    assert find_scan_mux("C", ["D", "E"], "D&E") is None
+
+
+def test_set_and_reset_both_active(cases):
+    print("discovery: SETN and RESETN both low, reached in both orders, drive Q and QN low")
+    cell, result = cases["DFFSR_CASE"]
+    model = SwitchModel(ccc_graph(cell))
+    for first, second in (("SETN", "RESETN"), ("RESETN", "SETN")):
+        for clock in (0, 1):
+            vector = {"CLK": clock, "D": 0, "SETN": 1, "RESETN": 1}
+            vector[first] = 0
+            levels = reach(model, [dict(vector, SETN=1, RESETN=1), vector])
+            vector[second] = 0
+            levels = model.settle(levels, vector)
+            assert (levels["Q"].value, levels["QN"].value) == (0, 0), (first, clock)
+    storage = result["storage"]
+    assert (storage["clear_preset_var1"], storage["clear_preset_var2"]) == ("L", "L")
+
+
+def test_set_and_reset_fight():
+    print("discovery: set and reset fighting on a slave net give clear_preset_var1 X")
+    cell = case("dff_set_reset.cdl", "DFFSR_CASE")
+    fight = replace(cell, devices=cell.devices + [
+        nmos("MA0", "setp", "SETN", "VSS"), pmos("MA1", "setp", "SETN", "VDD"),
+        pmos("MA2", "s1", "RESETN", "VDD"), nmos("MA3", "s1", "setp", "VSS"),
+    ])
+    result = discover(fight)
+    storage = result["storage"]
+    assert (storage["clear_preset_var1"], storage["clear_preset_var2"]) == ("X", "L")
+    assert all(event["before"]["SETN"] or event["before"]["RESETN"] for event in result["events"])
+    assert all(all(row) for row in replay(fight, result))
+
+
+def test_active_level_from_evaluation(cases):
+    print("discovery: set and reset pins swapped by name keep their roles by behaviour")
+    cell, _ = cases["DFFSR_CASE"]
+    names = {"SETN": "RESETN", "RESETN": "SETN"}
+    swapped = replace(
+        cell, ports=[names.get(port, port) for port in cell.ports],
+        devices=[replace(device, gate=names.get(device.gate, device.gate)) for device in cell.devices],
+    )
+    result = discover(swapped)
+    assert result["pins"]["SETN"]["role"] == "clear" and result["pins"]["RESETN"]["role"] == "preset"
+    assert (result["storage"]["clear"], result["storage"]["preset"]) == ("!SETN", "!RESETN")
+
+
+def test_held_code():
+    print("logic: clear_preset_var codes, constant, kept, toggled and unknown")
+    assert held_code({0}, []) == "L"
+    assert held_code({1}, [(0, 1, True)]) == "H"
+    assert held_code({0, X}, []) == "X"
+    assert held_code({0, 1}, [(0, 0, True), (1, 1, True), (1, 1, False)]) == "N"
+    assert held_code({0, 1}, [(0, 1, True), (1, 0, True), (1, 1, False)]) == "T"
+    assert held_code({0, 1}, [(0, 1, True), (1, 1, True)]) == "X"
+    assert held_code({0, 1}, [(0, X, True)]) == "X"
+
+
+# Kit latch, clock gate, scan and set-reset flip-flops
+
+@pytest.mark.parametrize("name", sorted(KIT_EXPECTED))
+def test_kit_cells(kit_cells, name):
+    print(f"discovery: {name}, storage, roles and replayed reaches")
+    cell, result = kit_cells[name]
+    check_expected(result, KIT_EXPECTED[name])
+    rows = replay(cell, result)
+    assert rows and all(all(row) for row in rows)
+
+
 # Cells that must be refused
 
 def test_broken_loop_refused():
     print("discovery: cross-coupled pair that no input can set")
     with pytest.raises(DiscoveryError, match="l1, l2 stay X"):
         discover(case("broken_loop.cdl", "BROKEN_LOOP"))
+
+
+def test_garbled_loop_refused(cases):
+    print("discovery: latch whose feedback drives while its pass gate is open")
+    cell, _ = cases["DLH_CASE"]
+    phases = {"clkn": "clkp", "clkp": "clkn"}
+    garbled = replace(cell, devices=[
+        replace(device, gate=phases[device.gate]) if device.name in ("MF0", "MF2") else device
+        for device in cell.devices
+    ])
+    with pytest.raises(DiscoveryError, match="loop nets l1, l2 stay X"):
+        discover(garbled)
 
 
 def test_no_storage_refused():
@@ -204,7 +504,7 @@ def test_garbled_inputs_refused():
     model = SwitchModel(ccc_graph(cell))
     with pytest.raises(DiscoveryError, match="lacks D"):
         model.settle(model.power_up(), {"CLK": 0})
-    with pytest.raises(DiscoveryError, match="expected 0 or 1"):
+    with pytest.raises(DiscoveryError, match="expected 0, 1 or X"):
         model.settle(model.power_up(), {"CLK": 0, "D": 2})
 
 

@@ -17,7 +17,7 @@ def group_events(discovery):
 
 def timing_type(discovery, pin, edges):
     storage = discovery.get("storage", {})
-    if discovery["pins"][pin]["role"] == "clock" and storage.get("group") == "ff":
+    if discovery["pins"][pin]["role"] == "clock" and storage.get("group") in ("ff", "latch"):
         if len(edges) != 1:
             raise ArcError(f"clock {pin} moves an output on both edges")
         return "rising_edge" if edges[0] == "rise" else "falling_edge"
@@ -31,6 +31,21 @@ def timing_sense(pairs):
     if len(senses) == 1:
         return senses.pop()
     return "non_unate"
+
+
+def side_key(event):
+    side = tuple(sorted((pin, value) for pin, value in event["before"].items() if pin != event["pin"]))
+    return side, tuple(sorted(event["state"].items()))
+
+
+def side_sets(arc):
+    """Pairs of events, one for each output edge, that together cover every side state."""
+    lists = arc.get("side_events") or {edge: [event] for edge, event in arc["events"].items()}
+    count = max(len(events) for events in lists.values())
+    return [
+        {edge: events[min(number, len(events) - 1)] for edge, events in lists.items()}
+        for number in range(count)
+    ]
 
 
 def derive(discovery):
@@ -53,9 +68,15 @@ def derive(discovery):
             (edge, event["outputs"][output]) for edge, events in moving.items() for event in events
         }
         by_output_edge = {}
+        side_events = {}
         for edge, events in moving.items():
             for event in events:
-                by_output_edge.setdefault(event["outputs"][output], event)
+                response = event["outputs"][output]
+                by_output_edge.setdefault(response, event)
+                side = side_key(event)
+                listed = side_events.setdefault(response, [])
+                if side not in [side_key(other) for other in listed]:
+                    listed.append(event)
         arcs.append({
             "related_pin": pin,
             "pin": output,
@@ -63,5 +84,6 @@ def derive(discovery):
             "timing_type": timing_type(discovery, pin, sorted(moving)),
             "timing_sense": timing_sense(responses),
             "events": by_output_edge,
+            "side_events": side_events,
         })
     return {"arcs": arcs, "rejected": rejected}

@@ -15,6 +15,7 @@ def discover(cell):
         )
     states = StateGraph(SwitchModel(graph))
     storage = Storage(states)
+    functions = storage.functions()
 
     # Name pins by role
     roles = {pin: "data" for pin in storage.data}
@@ -22,12 +23,29 @@ def discover(cell):
     asynchronous = storage.asynchronous_roles()
     for pin, (role, _) in asynchronous.items():
         roles[pin] = role
+    scan = storage.scan_mux()
+    if scan:
+        select, scan_in, _ = scan
+        roles[select] = "scan_enable"
+        roles[scan_in] = "scan_in"
     pins = {pin: {"direction": "input", "role": roles[pin]} for pin in states.inputs}
     pins.update({pin: {"direction": "output", "role": "output"} for pin in states.outputs})
 
+    # Mark the clock gate's pins with their Liberty flags
+    gate = storage.clock_gate(functions)
+    if gate:
+        flags = [(storage.clock, "clock", "clock_gate_clock_pin"),
+                 (gate["enable"], "clock_gate_enable", "clock_gate_enable_pin"),
+                 (gate["test"], "clock_gate_test", "clock_gate_test_pin"),
+                 (gate["out"], "clock_gate_out", "clock_gate_out_pin")]
+        for pin, role, flag in flags:
+            if pin is not None:
+                pins[pin]["role"] = role
+                pins[pin][flag] = True
+
     # Describe the storage group in Liberty terms
     clock = storage.clock
-    record = {"group": storage.group, "variables": ["IQ", "IQN"]}
+    record = {"group": "clock_gate" if gate else storage.group, "variables": ["IQ", "IQN"]}
     if storage.group == "ff":
         record["clocked_on"] = clock if storage.edge == "rise" else "!" + clock
         record["next_state"] = storage.next_state
@@ -36,10 +54,12 @@ def discover(cell):
         record["enable"] = clock if storage.level == "high" else "!" + clock
         record["data_in"] = storage.next_state
         record["level"] = storage.level
+    if gate:
+        record["clock_gating_integrated_cell"] = gate["kind"]
+        record["function"] = gate["function"]
     for pin, (role, level) in asynchronous.items():
         record[role] = pin if level == 1 else "!" + pin
-    functions = storage.functions()
-    both = storage.clear_preset(functions)
+    both = storage.clear_preset(functions, asynchronous)
     if both:
         record["clear_preset_var1"], record["clear_preset_var2"] = both
     record["loops"] = states.loops

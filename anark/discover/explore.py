@@ -159,6 +159,95 @@ def join_terms(texts):
     return "|".join(f"({term})" if "&" in term else term for term in terms)
 
 
+def depends(expression, name, values):
+    return any(
+        evaluate(expression, {**values, "IQ": first, "IQN": second, name: 0})
+        != evaluate(expression, {**values, "IQ": first, "IQN": second, name: 1})
+        for first, second in product((0, 1), repeat=2)
+    )
+
+
+def find_scan_mux(cell, names, next_state):
+    """Return the input that selects between two others in next_state, with its picks at 1 and 0."""
+    if len(names) < 3:
+        return None
+    rows = {
+        bits: evaluate(next_state, dict(zip(names, bits)))
+        for bits in product((0, 1), repeat=len(names))
+    }
+    found = []
+    for select in names:
+        picked = []
+        for level in (0, 1):
+            picked.append([
+                pin for pin in names if pin != select and all(
+                    value == bits[names.index(pin)]
+                    for bits, value in rows.items() if bits[names.index(select)] == level
+                )
+            ])
+        if len(picked[0]) == len(picked[1]) == 1 and picked[0] != picked[1]:
+            found.append((select, picked[1][0], picked[0][0]))
+    if len(found) > 1:
+        named = ", ".join(select for select, _, _ in found)
+        raise DiscoveryError(f"{cell}: several inputs select the next state: {named}")
+    return found[0] if found else None
+
+
+def support(expression, names):
+    """Return the names that expression depends on."""
+    found = []
+    for position, name in enumerate(names):
+        for bits in product((0, 1), repeat=len(names)):
+            values = dict(zip(names, bits))
+            if evaluate(expression, values) != evaluate(expression, {**values, name: 1 - bits[position]}):
+                found.append(name)
+                break
+    return found
+
+
+def gate_test_pin(cell, pins, table):
+    """Return which of two latch inputs is the clock gate's test pin.
+
+    table maps the two pins' bits to the latch data. The test pin alone holds
+    the clock open, whatever the other pin does.
+    """
+    forcing = [
+        pin for position, pin in enumerate(pins)
+        if all(value == 1 for bits, value in table.items() if bits[position] == 1)
+    ]
+    if len(forcing) == 1:
+        return forcing[0]
+    if len(forcing) == 2:
+        # Both pins open the clock alike, so only the name tells them apart: the
+        # library's scan-enable pin SE is the test pin, and without it we refuse.
+        if "SE" in pins:
+            return "SE"
+        raise DiscoveryError(
+            f"{cell}: {' and '.join(pins)} enter the clock gate's latch alike and neither is SE, "
+            "so the test pin is unknown"
+        )
+    raise DiscoveryError(f"{cell}: neither {' nor '.join(pins)} holds the gated clock open alone")
+
+
+def held_code(values, transitions):
+    """Return Liberty's code for a variable while clear and preset are both active.
+
+    values are the variable's values in those states, and transitions hold
+    (before, after, entering) for every move into or among them.
+    """
+    if X in values:
+        return "X"
+    if len(values) == 1:
+        return "LH"[next(iter(values))]
+    if any(X in (before, after) for before, after, _ in transitions):
+        return "X"
+    if all(after == before for before, after, _ in transitions):
+        return "N"
+    if all((after != before) == entering for before, after, entering in transitions):
+        return "T"
+    return "X"
+
+
 def name_variable(names, table):
     """Return next_state and whether IQ is the complement of the tabulated net.
 
@@ -180,8 +269,9 @@ class Storage:
         self.cell = states.cell
         self.inputs = states.inputs
         self.position = {pin: index for index, pin in enumerate(self.inputs)}
-        self.all_resolved = self._check_resolved()
+        self.all_resolved = self._find_resolved()
         self.asynchronous = self._find_asynchronous()
+        self._check_moves()
         self.resolved = [node for node in self.all_resolved if not self._async_active(node.bits)]
         self.values = self._values_by_vector(self.resolved)
         self.clock = self._find_clock()
@@ -193,7 +283,7 @@ class Storage:
     def node(self, key):
         return self.states.nodes[key]
 
-    def _check_resolved(self):
+    def _find_resolved(self):
         states = self.states
         resolved = states.resolved()
         if not resolved:
@@ -206,16 +296,24 @@ class Storage:
                 f"{self.cell}: loop nets {named} stay X under every input sequence from power-up, "
                 "so no input can set the loop"
             )
-        for node in resolved:
+        return resolved
+
+    def _check_moves(self):
+        states = self.states
+        for node in self.all_resolved:
             for pin, key in node.moves.items():
                 after = self.node(key)
                 unknown = [net for net in states.loop_nets if after.levels[net].value == X]
-                if unknown:
-                    raise DiscoveryError(
-                        f"{self.cell}: toggling {pin} from {states.vector(node.bits)} leaves loop nets "
-                        f"{', '.join(unknown)} at X"
-                    )
-        return resolved
+                if not unknown:
+                    continue
+
+                # Allow a fight while asynchronous pins oppose, which clear_preset_var reports as X
+                if self._active_count(after.bits) > 1:
+                    continue
+                raise DiscoveryError(
+                    f"{self.cell}: toggling {pin} from {states.vector(node.bits)} leaves loop nets "
+                    f"{', '.join(unknown)} at X"
+                )
 
     def _values_by_vector(self, nodes):
         values = {}
@@ -225,7 +323,10 @@ class Storage:
         return values
 
     def _async_active(self, bits):
-        return any(bits[self.position[pin]] == level for pin, level in self.asynchronous.items())
+        return self._active_count(bits) > 0
+
+    def _active_count(self, bits):
+        return sum(bits[self.position[pin]] == level for pin, level in self.asynchronous.items())
 
     def _find_asynchronous(self):
         found = {}
@@ -404,32 +505,146 @@ class Storage:
             found[output] = minimise(names, table, rename={"IQ": "IQN"})
         return found
 
-    def clear_preset(self, functions):
+    def clear_preset(self, functions, roles):
         """Return clear_preset_var1 and var2 while every asynchronous pin is active."""
-        if len(self.asynchronous) < 2:
+        kinds = {role for role, _ in roles.values()}
+        if kinds != {"clear", "preset"}:
             return None
-        held = [
-            node for node in self.all_resolved
-            if all(node.bits[self.position[pin]] == level for pin, level in self.asynchronous.items())
-        ]
-        stored = {self.stored(node) for node in held}
-        if len(stored) != 1:
-            raise DiscoveryError(
-                f"{self.cell}: the stored value is not set while every asynchronous pin is active"
-            )
-        first = stored.pop()
+        states = self.states
+        count = len(self.asynchronous)
+        held = [node for node in states.nodes.values() if self._active_count(node.bits) == count]
+        if not held:
+            raise DiscoveryError(f"{self.cell}: no state has every asynchronous pin active")
 
-        # Try IQN as the complement first, then as a copy of IQ
-        for second in (1 - first, first):
+        partner = self._partner_net()
+        cache = {}
+
+        def variables(node):
+            if id(node) not in cache:
+                cache[id(node)] = self._variables(node, functions, partner)
+            return cache[id(node)]
+
+        # Name each variable by what it does while both are active
+        inside = {id(node) for node in held}
+        moves = [
+            (node, self.node(key)) for node in self.all_resolved for key in node.moves.values()
+            if id(self.node(key)) in inside
+        ]
+        found = []
+        for index in (0, 1):
+            values = {variables(node)[index] for node in held}
+            transitions = [
+                (variables(before)[index], variables(after)[index], id(before) not in inside)
+                for before, after in moves
+            ]
+            found.append(held_code(values, transitions))
+        return tuple(found)
+
+    def _partner_net(self):
+        for net in self.states.loop_nets:
+            if all(node.levels[net].value == 1 - self.stored(node) for node in self.resolved):
+                return net
+        return None
+
+    def _variables(self, node, functions, partner):
+        """Return IQ and IQN as node's outputs show them, or as its loop nets hold them."""
+        vector = self.states.vector(node.bits)
+        known = {output: node.levels[output].value for output in functions}
+        fits = [
+            pair for pair in product((0, 1), repeat=2)
             if all(
-                evaluate(expression, {**self.states.vector(node.bits), "IQ": first, "IQN": second})
-                == node.levels[output].value
-                for node in held for output, expression in functions.items()
-            ):
-                return "HL"[1 - first], "HL"[1 - second]
-        raise DiscoveryError(
-            f"{self.cell}: the outputs fit no clear_preset values while every asynchronous pin is active"
-        )
+                evaluate(expression, {**vector, "IQ": pair[0], "IQN": pair[1]}) == known[output]
+                for output, expression in functions.items() if known[output] != X
+            )
+        ]
+        if not fits:
+            raise DiscoveryError(
+                f"{self.cell}: the outputs fit no values of IQ and IQN at {vector}"
+            )
+
+        # Take a variable unseen at the outputs from its loop net
+        value = node.levels[self.state_net].value
+        stored = X if value == X else (1 - value if self.inverted else value)
+        nets = (stored, X if partner is None else node.levels[partner].value)
+        found = []
+        for index, name in enumerate(("IQ", "IQN")):
+            hidden = any(
+                known[output] == X and depends(expression, name, vector)
+                for output, expression in functions.items()
+            )
+            seen = {pair[index] for pair in fits}
+            if hidden:
+                found.append(X)
+            elif len(seen) == 1:
+                found.append(seen.pop())
+            else:
+                found.append(nets[index])
+        return tuple(found)
+
+    def scan_mux(self):
+        """Return the select, the input it picks at 1 and the input it picks at 0, or None."""
+        return find_scan_mux(self.cell, self.data, self.next_state)
+
+    def clock_gate(self, functions):
+        """Return the clock gate that a latch forms with an output, or None."""
+        if self.group != "latch":
+            return None
+        clock = self.clock
+        others = [pin for pin in self.inputs if pin != clock and pin not in self.asynchronous]
+        gates = {}
+        for output, expression in functions.items():
+            rows = {}
+            for stored, level, bits in product((0, 1), (0, 1), product((0, 1), repeat=len(others))):
+                values = {**dict(zip(others, bits)), clock: level, "IQ": stored, "IQN": 1 - stored}
+                rows[stored, level, bits] = evaluate(expression, values)
+            if all(rows[stored, 0, bits] == rows[stored, 1, bits] for stored, _, bits in rows):
+                continue
+            gates[output] = rows
+        if not gates:
+            return None
+        if len(gates) > 1:
+            raise DiscoveryError(f"{self.cell}: several outputs gate {clock}: {', '.join(gates)}")
+        output, rows = gates.popitem()
+
+        # Name the gate from the stored value that passes the clock
+        table = {}
+        for (stored, level, _), value in rows.items():
+            table.setdefault((stored, level), set()).add(value)
+        passes = table[1, 0] == {0} and table[1, 1] == {1}
+        if not passes or len(table[0, 0]) > 1 or table[0, 0] != table[0, 1]:
+            raise DiscoveryError(
+                f"{self.cell}: {output} = {functions[output]} passes {clock} in no form of a clock gate"
+            )
+        blocked = next(iter(table[0, 0]))
+        open_level = 1 if self.level == "high" else 0
+
+        # Check that the output ignores the latch while it is open
+        if blocked != open_level:
+            raise DiscoveryError(
+                f"{self.cell}: {output} follows the open latch at {clock}={open_level}, "
+                "so the gated clock can glitch"
+            )
+        kind = "latch_posedge" if blocked == 0 else "latch_negedge"
+
+        # Split the latch data into enable and test
+        names = self.data
+        entering = support(self.next_state, names)
+        if len(entering) == 1:
+            return {"out": output, "function": functions[output], "kind": kind,
+                    "enable": entering[0], "test": None}
+        if len(entering) != 2:
+            raise DiscoveryError(
+                f"{self.cell}: {len(entering)} inputs enter the clock gate's latch, expected 1 or 2"
+            )
+        rows = {bits: evaluate(self.next_state, dict(zip(names, bits)))
+                for bits in product((0, 1), repeat=len(names))}
+        data_in = {
+            tuple(bits[names.index(pin)] for pin in entering): value for bits, value in rows.items()
+        }
+        test = gate_test_pin(self.cell, entering, data_in)
+        enable = next(pin for pin in entering if pin != test)
+        return {"out": output, "function": functions[output], "kind": kind + "_precontrol",
+                "enable": enable, "test": test}
 
     def asynchronous_roles(self):
         roles = {}
@@ -504,6 +719,12 @@ class Storage:
             for pin in self.inputs:
                 after = self.node(node.moves[pin])
                 key = (self.stored(node), node.bits, pin)
+
+                # Skip a move into a fight between asynchronous pins, which no arc can time
+                if self._active_count(after.bits) > 1 and any(
+                    after.levels[output].value == X for output in states.outputs
+                ):
+                    continue
                 outputs = {}
                 for output in states.outputs:
                     before, now = node.levels[output].value, after.levels[output].value

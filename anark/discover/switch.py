@@ -131,8 +131,8 @@ class SwitchModel:
             if pin not in vector:
                 raise DiscoveryError(f"input vector lacks {pin}")
             value = vector[pin]
-            if value not in (0, 1):
-                raise DiscoveryError(f"input {pin} given {value!r}, expected 0 or 1")
+            if value not in (0, 1, X):
+                raise DiscoveryError(f"input {pin} given {value!r}, expected 0, 1 or X")
             levels[pin] = Level(value, DRIVEN)
 
         # Settle each strongly connected group before the groups it drives

@@ -7,6 +7,9 @@ from pathlib import Path
 from anark import __version__
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+FF_KEYS = ("variables", "clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+LATCH_KEYS = ("variables", "enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+GATE_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin")
 
 
 def library_name(kit):
@@ -74,12 +77,19 @@ def cell_record(kit, discovery, tables, constraints=()):
         "pins": pins,
     }
     storage = discovery["storage"]
-    if storage["group"] == "ff":
-        record["ff"] = {
-            "variables": storage["variables"],
-            "clocked_on": storage["clocked_on"],
-            "next_state": storage["next_state"],
-        }
+    group = storage["group"]
+    if group == "ff":
+        record["ff"] = {key: storage[key] for key in FF_KEYS if storage.get(key)}
+    elif group in ("latch", "clock_gate"):
+        record["latch"] = {key: storage[key] for key in LATCH_KEYS if storage.get(key)}
+    else:
+        raise ValueError(f"{name}: no Liberty group for storage {group!r}")
+    if group == "clock_gate":
+        record["clock_gating_integrated_cell"] = storage["clock_gating_integrated_cell"]
+    for pin in pins:
+        for flag in GATE_FLAGS:
+            if discovery["pins"][pin["name"]].get(flag):
+                pin[flag] = True
     return record
 
 

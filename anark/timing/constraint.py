@@ -16,7 +16,7 @@ PUSHOUT = 0.10
 GLITCH = 0.10
 RESOLUTION = 0.2 * PS
 STEPS = 12
-EXTENSIONS = 1
+EXTENSIONS = 3
 
 
 class SearchError(Exception):
@@ -70,6 +70,20 @@ class Outcome:
     works: bool
     arrival: float = None
     reason: str = ""
+
+
+def unsupported(discovery):
+    """Why this cell's constraints cannot be measured yet, or None."""
+    group = discovery["storage"].get("group")
+    if group != "ff":
+        return f"constraints of a {group} are not built yet"
+    roles = {pin: discovery["pins"][pin]["role"] for pin in discovery["inputs"]}
+    others = sorted(pin for pin, role in roles.items() if role not in ("clock", "data"))
+    if others:
+        return f"constraints of {', '.join(others)} ({', '.join(roles[pin] for pin in others)}) are not built yet"
+    if list(roles.values()).count("data") != 1:
+        return "constraints of more than one data pin are not built yet"
+    return None
 
 
 class Constraints:
@@ -271,12 +285,16 @@ class Search:
             if high and not low:
                 self.failing, self.passing = self.low, self.high
                 self.state = "bisect"
-            elif self.extensions < EXTENSIONS and (self.low, self.high) != self.full:
+            elif (self.low > self.full[0] if low else self.high < self.full[1]):
+                # move past the agreeing end, twice as wide each time and at last to the full bracket
                 self.extensions += 1
+                width = 2 * (self.high - self.low)
                 if low:
-                    self.high, self.low = self.low, self.full[0]
+                    edge = self.full[0] if self.extensions >= EXTENSIONS else max(self.full[0], self.low - width)
+                    self.high, self.low = self.low, edge
                 else:
-                    self.low, self.high = self.high, self.full[1]
+                    edge = self.full[1] if self.extensions >= EXTENSIONS else min(self.full[1], self.high + width)
+                    self.low, self.high = self.high, edge
             else:
                 verdict = "pass" if high else "fail"
                 raise SearchError(f"{self.key}: both ends of [{self.low / PS:.4g}, {self.high / PS:.4g}] ps {verdict}")
@@ -346,8 +364,19 @@ LOW_WIDTH = 1 * PS
 
 
 def near(value, moved):
-    width = 4 * PS + 0.15 * moved
+    width = 3 * PS + 0.12 * moved
     return (value - width, value + width)
+
+
+def predicted(limits, slews_1, slews_2, i, j):
+    """A bracket around the limit that the measured neighbours predict."""
+    if i > 0 and j > 0:
+        value = limits[(i - 1, j)] + limits[(i, j - 1)] - limits[(i - 1, j - 1)]
+        width = 1.5 * PS + 0.035 * max(slews_1[i] - slews_1[i - 1], slews_2[j] - slews_2[j - 1])
+        return (value - width, value + width)
+    if i > 0:
+        return near(limits[(i - 1, j)], slews_1[i] - slews_1[i - 1])
+    return near(limits[(i, j - 1)], slews_2[j] - slews_2[j - 1])
 
 
 def constraint_kinds(constraints):
@@ -401,10 +430,12 @@ def grid_tables(pool, constraints, index_1, index_2):
             related = slews_2[j]
             for pin, _, check, edge in kinds:
                 key = (pin, check, edge, constrained, related)
-                if i > 0:
-                    bracket = near(limits[(pin, check, edge, slews_1[i - 1], related)], constrained - slews_1[i - 1])
-                elif j > 0:
-                    bracket = near(limits[(pin, check, edge, constrained, slews_2[j - 1])], related - slews_2[j - 1])
+                if i or j:
+                    known = {
+                        (a, b): limits[(pin, check, edge, slews_1[a], slews_2[b])]
+                        for a in range(i + 1) for b in range(j + 1) if (a, b) != (i, j) and (a + b) >= i + j - 2
+                    }
+                    bracket = predicted(known, slews_1, slews_2, i, j)
                 else:
                     bracket = FULL_BRACKET
                 make = make_trial(constraints, check, pin, edge, constrained, related)

@@ -30,13 +30,14 @@ def add_event(stimulus, event, slew, load, mark):
     stimulus.add(toggled(event), hold, slew, mark)
 
 
-def arc_deck(bench, arc, slew, load):
-    """One deck that drives both output edges of an arc."""
+def arc_deck(bench, arc, slew, load, events=None):
+    """One deck that drives both output edges of an arc, from one side state each."""
     output = arc["pin"]
+    events = events or arc["events"]
     stimulus = bench.stimulus(bench.inputs)
     marks = {}
     for output_edge in ("fall", "rise"):
-        event = arc["events"].get(output_edge)
+        event = events.get(output_edge)
         if event is None:
             raise ArcError(f"{arc['related_pin']} to {output} has no event with {output} {output_edge}")
         mark = f"{node(output)}_{output_edge}"

@@ -9,6 +9,7 @@ from anark.timing.stimulus import PS
 # inside an interval of both axes, and in the last interval, of the sample and the full grids
 GATE_POINTS = ((12.0, 30.0), (60.0, 120.0), (250.0, 250.0))
 BOUND_PS = 3.0
+START_WIDTH = 5 * PS
 
 CHECKS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
 
@@ -58,7 +59,10 @@ def run_gate(pool, constraints, entries):
     refs = dict(enumerate(found))
     for index, item in enumerate(items):
         key = (item["pin"], item["timing_type"], item["table"], item["constrained_ps"], item["related_ps"])
-        searches.append(Search(key, makes[index], *FULL_BRACKET, FULL_BRACKET, reference=refs.get(index)))
+        # start around the table's value, since both ends are simulated and the bracket widens when they agree
+        guess = item["table_ps"] * PS
+        bracket = (guess - START_WIDTH, guess + START_WIDTH)
+        searches.append(Search(key, makes[index], *bracket, FULL_BRACKET, reference=refs.get(index)))
     run_searches(pool, constraints, searches)
     for item, search in zip(items, searches):
         item["direct_ps"] = search.passing / PS
