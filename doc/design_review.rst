@@ -3,8 +3,12 @@ Design review
 
 Three reviewers who took no part in the plan received the request and the plan, and each hunted one
 kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R12.
-A second review of the plan, by reading alone, gave the cases C1 to C5. The table keeps each
-finding with its fix and the test or run that covers it. Where the part is not built yet, the
+A second review of the plan, by reading alone, gave the cases C1 to C5. A third reviewer received
+the requests for constraints and for the whole working set, with the changes that the team made
+to the plan while building them (hold judged from both stored values, narrow search brackets,
+the slowest side state, capacitance states, the clock gate's test pin), and broke them with
+simulations on the built netlists. Those findings are D1 to D7. The table keeps each finding with
+its fix and the test or run that covers it. Where the part is not built yet, the
 covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
@@ -127,3 +131,57 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - ``tests/test_capacitance.py`` (capacitance against a hand calculation),
        ``tests/test_hold_point.py`` (a hold limit against a separate deck 1 ps either side); signoff
        re-simulates pulse width; power is pending (``build:power``)
+   * - D1
+     - Hold is convex in slew, so the sample's 80 to 320 ps interval understated DFFLQNx1's
+       hold_falling rise limit by 3.6 ps at 200/200 ps and DFFHQNx2's hold_rising fall limit by
+       4.1 ps at 320/200 ps, against direct bisection, while the gate point at 250/250 ps passed
+       at 2.8 ps.
+     - high
+     - The sample grid gains the midpoint of its last interval (5, 20, 80, 200 and 320 ps), and the
+       gate gains a point at 140/260 ps. Each gate row is reported with its error.
+     - ``reports/constraint-gate.md``, ``tests/test_constraint_points.py``
+   * - D2
+     - The sample's constraints cost about 1,100 decks a flip-flop, about 9 trials a search with two
+       decks a hold trial, which puts ``.ci/run`` near its 60 minutes on two cores.
+     - high
+     - A hold is searched with the clock loading the other value, and the trial that keeps the
+       value is run once at that limit and searched only where it binds. Trials stop 300 ps after
+       their last edge, the time step is 5 ps, and brackets start from the neighbours' prediction.
+       Setting the state with ``.ic`` is not built.
+     - ``make bench``, ``reports/bench.md``; ``tests/test_constraint.py`` (larger of two limits in
+       both orders)
+   * - D3
+     - Judging hold from both stored values makes hold 5 to 28 ps longer than the glitch rule alone.
+     - medium
+     - Kept. With the glitch rule alone, signoff's re-simulation found DFFHQNx2's hold_rising fall
+       with CLK at 80 ps and D at 5 ps still failing 2 ps above the table (20.4 ps) from the state where the clock loads
+       the other value. A hold must hold in both states, and the rule for a changing output is the
+       request's 10% arrival rule, measured from the clock edge as C1 asks.
+     - signoff's arcs check in ``.ci/run``
+   * - D4
+     - Pin capacitance measured only where the pin moves no output understated DHLx1's D by 9%
+       (0.505 against 0.553 fF while transparent) and ICGx2's CLK by 23%.
+     - medium
+     - Capacitance is the largest over every discovered toggle of the pin, outputs moving or not.
+     - ``tests/test_capacitance.py``
+   * - D5
+     - A planted discovery patch that renames the edge in one place only crashes discovery, and a
+       crashed build is no catch.
+     - medium
+     - The polarity patch renames the edge where it is found and where it is checked, and the latch
+       patch also skips the capture check, so each build exits 0 and writes a damaged Liberty.
+     - signoff's faults check in ``.ci/run`` (``polarity``, ``polarity_confirm``, ``qn_sense``,
+       ``latch_edge``)
+   * - D6
+     - A bracket whose low end works and high end fails was moved down as if both worked, and
+       wrote a limit from the wrong side.
+     - medium
+     - Such a bracket fails the search.
+     - ``tests/test_constraint.py`` (ends in the wrong order)
+   * - D7
+     - Keeping the slowest side state with no ``when`` leaves a fast state up to 28% faster than
+       written, as on DFFASRHQNx1 RESETN to QN in the kit.
+     - low
+     - The split by ``when`` is not built. The asynchronous arcs where the kit shows the spread are
+       not written yet.
+     - pending (``build:when-arcs``)

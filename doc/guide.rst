@@ -120,7 +120,8 @@ trial.
    * - hold
      - data moves after the active clock edge, from both stored values
      - where the output keeps its value, any glitch stays within 10% of the swing; where it takes
-       the loaded value, it arrives no more than 10% late and then stays within 10% of its rail
+       the loaded value, it arrives no more than 10% late and then stays within 10% of its rail.
+       The limit is the larger of the two
    * - min_pulse_width
      - a clock pulse loads new data of either value
      - the output reaches the new value, no more than 10% later after the active edge than with a
@@ -131,11 +132,16 @@ bracket (-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the 
 delay). Every other point starts from a narrow bracket around the limit that its measured
 neighbours predict. Where both ends agree, the bracket moves past the agreeing end, twice as wide
 each time and at the third move to the end of the full bracket, and the search fails when both
-ends of the full bracket agree. A search stops at 0.2 ps or after 12 bisection steps. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
-uses 5, 20, 80 and 320 ps on both axes, and the full profile uses the kit's constraint index.
+ends of the full bracket agree. A search stops at 0.2 ps or after 12 bisection steps, and it fails when the low end of a bracket
+works and the high end does not. A hold is searched with the clock loading the other value; the
+trial in which the output keeps its value is run once at that limit and searched upward only where
+it fails there. Each trial starts from a state set by the discovered path and stops 300 ps after
+its last input edge. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
+uses 5, 20, 80, 200 and 320 ps on both axes, the request's grid with the midpoint of its last
+interval, because hold bends most there. The full profile uses the kit's constraint index.
 
-The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120)
-and (250, 250) ps and bisects each of them directly by the same criterion, from a 10 ps bracket
+The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120),
+(140, 260) and (250, 250) ps and bisects each of them directly by the same criterion, from a 10 ps bracket
 around the table's value that widens as above where its ends agree. A difference over 3 ps
 fails the gate, which leaves the cell out of the library and fails ``make``.
 
@@ -165,6 +171,14 @@ characterisation.
    * - latch_edge
      - a transparent latch marked as a flip-flop on its opening edge
      - signoff's logic check on DHLx1's Q
+
+Capacitance
+-----------
+
+An input's capacitance is the charge that its source delivers over a 40 ps ramp and the 150 ps
+after it, divided by the swing. It is measured at every discovered toggle of the pin, with the
+outputs moving or not, and rise and fall capacitance are the largest over those states.
+``capacitance`` is the larger of the two.
 
 Budget
 ------

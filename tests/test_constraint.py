@@ -231,3 +231,41 @@ def test_constraint_support():
     assert "SE" in reason and "SI" in reason
     assert "RESETN" in unsupported(roles("ff", CLK="clock", D="data", RESETN="clear"))
     assert "more than one" in unsupported(roles("ff", CLK="clock", D="data", E="data"))
+
+
+def test_ends_in_the_wrong_order_fail():
+    print("search: a bracket whose low end works and high end fails is refused")
+
+    class Backwards(FakeCell):
+        def judge(self, trial, result, reference=None):
+            return Outcome(result <= self.limit)
+
+    with pytest.raises(SearchError):
+        run_searches(FakePool(), Backwards(0), [Search(("case",), FakeTrial, -5 * PS, 5 * PS, (-100 * PS, 100 * PS))])
+
+
+class Scenario:
+    def __init__(self, kind, value):
+        self.kind = kind
+        self.deck = (kind, value)
+
+
+class TwoLimits:
+    def __init__(self, change, keep):
+        self.limits = {"change": change, "keep": keep}
+
+    def judge(self, trial, result, reference=None):
+        kind, value = result
+        return Outcome(value >= self.limits[kind])
+
+
+@pytest.mark.parametrize("change,keep", [(10 * PS, 5 * PS), (5 * PS, 10 * PS)])
+def test_hold_keeps_the_larger_limit_in_both_orders(change, keep):
+    print(f"hold: loading the other value needs {change / PS:g} ps, keeping needs {keep / PS:g} ps")
+    from anark.timing.constraint import settle_holds
+
+    cell = TwoLimits(change, keep)
+    search = Search(("hold",), lambda value: Scenario("change", value), -100 * PS, 100 * PS, (-100 * PS, 100 * PS))
+    run_searches(FakePool(), cell, [search])
+    settle_holds(FakePool(), cell, [(search, lambda value: Scenario("keep", value))])
+    assert max(change, keep) <= search.passing <= max(change, keep) + 0.2 * PS

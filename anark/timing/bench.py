@@ -7,6 +7,10 @@ from anark.timing.stimulus import PS, Stimulus, node
 
 FF = 1e-15
 
+# Largest time step. On DFFHQNx2 it moved four constraint limits by 0.2 ps at most against 2 ps,
+# and two delays by under 0.1 ps against 1 ps.
+STEP = 5 * PS
+
 
 @dataclass
 class Thresholds:
@@ -63,7 +67,7 @@ class Bench:
                 names.append(node(port))
         return " ".join(names)
 
-    def deck(self, title, stimulus, loads, measures, saves, step=2 * PS, placed=(), stop=None, vectors=()):
+    def deck(self, title, stimulus, loads, measures, saves, step=STEP, placed=(), stop=None, vectors=()):
         sources, edges, steps_end = stimulus.sources(placed=placed)
         stop = stop or steps_end
         load_lines = [f"cl_{node(pin)} {node(pin)} 0 {value:.6g}" for pin, value in loads.items()]

@@ -9,17 +9,15 @@ CAP_SLEW = 40 * PS
 CAP_WINDOW = 150 * PS
 
 
-def quiet_events(discovery, pin):
-    return [
-        event for event in discovery["events"]
-        if event["pin"] == pin and all(value == "still" for value in event["outputs"].values())
-    ]
+def pin_events(discovery, pin):
+    """Every discovered toggle of the pin, with outputs still or moving, since both load its driver."""
+    return [event for event in discovery["events"] if event["pin"] == pin]
 
 
 def capacitance_deck(bench, discovery, pin, load):
-    events = quiet_events(discovery, pin)
+    events = pin_events(discovery, pin)
     if not events:
-        raise ArcError(f"{bench.cell.name}: no event toggles {pin} with every output still")
+        raise ArcError(f"{bench.cell.name}: no discovered event toggles {pin}")
     stimulus = bench.stimulus(bench.inputs)
     marks = {}
     for number, event in enumerate(events):

@@ -159,7 +159,7 @@ class Constraints:
             Placed(self.clock, 1 - self.idle, clock_at, related_slew, "clock"),
         ]
         title = f"{self.discovery['cell']} setup {pin} {edge} {constrained_slew / PS:g} {related_slew / PS:g} at {separation / PS:.4g} ps"
-        return self._deck(title, reach, placed, related_slew / 0.8 + SETTLE, "change", clock_at, expected)
+        return self._deck(title, reach, placed, SETTLE, "change", clock_at, expected)
 
     def hold(self, pin, edge, constrained_slew, related_slew, separation, stored=None):
         """Data edge at separation after the active clock edge; the output must hold what the clock loaded.
@@ -179,8 +179,7 @@ class Constraints:
         ]
         title = (f"{self.discovery['cell']} hold {pin} {edge} {kind} {constrained_slew / PS:g} {related_slew / PS:g}"
                  f" at {separation / PS:.4g} ps")
-        stop_after = constrained_slew / 0.8 + related_slew / 0.8 + SETTLE
-        return self._deck(title, reach, placed, stop_after, kind, clock_at, expected)
+        return self._deck(title, reach, placed, SETTLE, kind, clock_at, expected)
 
     def pulse(self, level, slew, width, data, new=1):
         """A clock pulse at level for width; the active edge within it must load the new data."""
@@ -199,7 +198,7 @@ class Constraints:
         launch = 0.0 if leading == self.active else width
         expected = self.response(self.clock, self.vector(**{self.clock: self.idle, data: new}), old)
         title = f"{self.discovery['cell']} pulse {'high' if level else 'low'} {data}={new} {slew / PS:g} at {width / PS:.4g} ps"
-        return self._deck(title, reach, placed, slew / 0.8 + SETTLE, "change", launch, expected)
+        return self._deck(title, reach, placed, SETTLE, "change", launch, expected)
 
     # judgement
 
@@ -282,6 +281,11 @@ class Search:
         seen = dict(self.history)
         if self.state == "ends":
             low, high = seen[self.low], seen[self.high]
+            if low and not high:
+                raise SearchError(
+                    f"{self.key}: {self.low / PS:.4g} ps works but {self.high / PS:.4g} ps does not,"
+                    " so the trial is not monotonic in this bracket"
+                )
             if high and not low:
                 self.failing, self.passing = self.low, self.high
                 self.state = "bisect"
@@ -389,17 +393,37 @@ def constraint_kinds(constraints):
     return kinds
 
 
-def make_trial(constraints, check, pin, edge, constrained, related):
+def make_trial(constraints, check, pin, edge, constrained, related, keep=False):
+    """Trials of one point; a hold is searched with the clock loading the other value."""
     if check == "hold":
         old = 0 if edge == "rise" else 1
-        return lambda value: [
-            constraints.hold(pin, edge, constrained, related, value, stored)
-            for stored in (old, 1 - old)
-        ]
+        stored = old if keep else 1 - old
+        return lambda value: constraints.hold(pin, edge, constrained, related, value, stored)
     return lambda value: constraints.setup(pin, edge, constrained, related, value)
 
 
-def setup_references(pool, constraints, points):
+def settle_holds(pool, constraints, pairs):
+    """Raise each hold limit to where the output that keeps its value also holds.
+
+    pairs holds (search, keep) with keep(value) the trial in which the output keeps its value. The
+    search has found the limit where the clock loads the other value, and one more deck at that
+    limit tells whether the keeping trial binds; only then is it searched, from that limit up."""
+    if not pairs:
+        return
+    trials = [keep(search.passing) for search, keep in pairs]
+    results = pool.run([trial.deck for trial in trials])
+    binding = []
+    for (search, keep), trial, result in zip(pairs, trials, results):
+        search.trials += 1
+        if not constraints.judge(trial, result).works:
+            binding.append((search, Search(search.key, keep, search.passing, search.full[1], search.full)))
+    run_searches(pool, constraints, [extra for _, extra in binding])
+    for search, extra in binding:
+        search.passing = extra.passing
+        search.trials += extra.trials
+
+
+def point_references(pool, constraints, points):
     """Long-separation arrivals for every point, keyed like the points."""
     keys = list(points)
     makes = []
@@ -418,7 +442,7 @@ def grid_tables(pool, constraints, index_1, index_2):
         (pin, check, edge, constrained, related): None
         for pin, _, check, edge in kinds for constrained in slews_1 for related in slews_2
     }
-    refs = setup_references(pool, constraints, points)
+    refs = point_references(pool, constraints, points)
     limits = {}
     searches = []
     for wave in range(len(slews_1) + len(slews_2) - 1):
@@ -441,6 +465,10 @@ def grid_tables(pool, constraints, index_1, index_2):
                 make = make_trial(constraints, check, pin, edge, constrained, related)
                 batch.append(Search(key, make, *bracket, FULL_BRACKET, reference=refs.get(key)))
         run_searches(pool, constraints, batch)
+        settle_holds(pool, constraints, [
+            (search, make_trial(constraints, "hold", search.key[0], search.key[2], *search.key[3:], keep=True))
+            for search in batch if search.key[1] == "hold"
+        ])
         for search in batch:
             limits[search.key] = search.passing
         searches += batch

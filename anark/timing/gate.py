@@ -1,13 +1,13 @@
 """Constraint gate against direct bisection"""
 
 from anark.timing.constraint import (
-    FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches,
+    FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches, settle_holds,
 )
 from anark.timing.interp import interpolate
 from anark.timing.stimulus import PS
 
 # inside an interval of both axes, and in the last interval, of the sample and the full grids
-GATE_POINTS = ((12.0, 30.0), (60.0, 120.0), (250.0, 250.0))
+GATE_POINTS = ((12.0, 30.0), (60.0, 120.0), (140.0, 260.0), (250.0, 250.0))
 BOUND_PS = 3.0
 START_WIDTH = 5 * PS
 
@@ -64,6 +64,11 @@ def run_gate(pool, constraints, entries):
         bracket = (guess - START_WIDTH, guess + START_WIDTH)
         searches.append(Search(key, makes[index], *bracket, FULL_BRACKET, reference=refs.get(index)))
     run_searches(pool, constraints, searches)
+    settle_holds(pool, constraints, [
+        (search, make_trial(constraints, "hold", item["pin"], item["edge"],
+                            item["constrained_ps"] * PS, item["related_ps"] * PS, keep=True))
+        for item, search in zip(items, searches) if item["check"] == "hold"
+    ])
     for item, search in zip(items, searches):
         item["direct_ps"] = search.passing / PS
         item["trials"] = search.trials

@@ -1,0 +1,150 @@
+"""Constraint limits against separate decks either side of them"""
+
+import numpy
+
+from anark.spice import Deck, Pool, Session, options_line
+from anark.timing.bench import FF
+from anark.timing.constraint import (
+    FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, Constraints, Search, references, run_searches,
+)
+from anark.timing.stimulus import PS
+from conftest import kit_bench
+
+CELL = "DFFHQNx2_ASAP7_75t_R"
+SLEW = 20 * PS
+RAMP = SLEW / 0.8
+CLOCK = 1000 * PS
+
+
+def ramp(mid):
+    return mid - RAMP / 2, mid + RAMP / 2
+
+
+def separate_deck(netlist, name, clock, data, stop):
+    """A deck written out by hand: CLK and D as PWL lists of (time, volts), QN returned as a waveform."""
+    pwl = lambda points: " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+    text = f"""* {name} of {CELL}, written by hand
+.include {netlist}
+{options_line()}
+.temp 25
+vvdd vdd 0 0.7
+vvss vss 0 0
+vclk clk 0 PWL({pwl(clock)})
+vd d 0 PWL({pwl(data)})
+xdut vss vdd clk d qn {CELL}
+cl qn 0 1.44f
+.save v(clk) v(d) v(qn)
+.tran 1p {stop:.6g}
+.end
+"""
+    return Deck(name=name, text=text, files=(str(netlist),), vectors=("time", "v(qn)"))
+
+
+def first_crossing(result, level, direction, after):
+    time = numpy.asarray(result.vectors["time"])
+    value = numpy.asarray(result.vectors["v(qn)"])
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = value[index - 1], value[index]
+        if (direction == "fall" and before >= level > now) or (direction == "rise" and before <= level < now):
+            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
+    return None
+
+
+def low_after(result, after):
+    time = numpy.asarray(result.vectors["time"])
+    value = numpy.asarray(result.vectors["v(qn)"])
+    return float(value[time >= after].min())
+
+
+# the state before each trial: D low captured at 300 ps, so QN is high, and CLK low from 600 ps
+SET_LOW = [(0, 0), (300 * PS, 0), (300 * PS + RAMP, 0.7), (600 * PS, 0.7), (600 * PS + RAMP, 0)]
+
+
+def searched(tmp_path, make, bracket, reference=None):
+    kit, netlist, discovery, bench = kit_bench(tmp_path, CELL)
+    constraints = Constraints(bench, discovery, 1.44 * FF)
+    with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
+        trial = make(constraints)
+        if reference:
+            reference = references(pool, constraints, [lambda: trial(reference)])[0]
+        search = Search(("point",), trial, *bracket, bracket, reference=reference)
+        run_searches(pool, constraints, [search])
+    return kit, netlist, search
+
+
+def test_hold_limit_against_separate_runs(tmp_path):
+    print("hold: DFFHQNx2 D rising after CLK, 20 ps slews, searched and then simulated 1 ps either side")
+    kit, netlist, search = searched(tmp_path, lambda c: lambda value: c.hold("D", "rise", SLEW, SLEW, value), FULL_BRACKET)
+    limit = search.passing
+    print(f"hold: limit {limit / PS:.2f} ps after {search.trials} trials")
+
+    session = Session(kit.models, kit.osdi, tmp_path / "separate")
+    found = {}
+    for shift in (1, -1):
+        start, end = ramp(CLOCK + limit + shift * PS)
+        clock = SET_LOW + [(ramp(CLOCK)[0], 0), (ramp(CLOCK)[1], 0.7)]
+        data = [(0, 0), (start, 0), (end, 0.7)]
+        result = session.run(separate_deck(netlist, f"hold_{shift:+d}".replace("+", "p").replace("-", "m"), clock, data, 1600 * PS))
+        found[shift] = low_after(result, 950 * PS)
+    print(f"hold: QN low point {found[1]:.3f} V at +1 ps, {found[-1]:.3f} V at -1 ps")
+    assert found[1] > 0.63, "1 ps above the hold limit QN must stay within 10% of its rail"
+    assert found[-1] < 0.63, "1 ps below the hold limit QN must be disturbed"
+
+
+def test_setup_limit_against_separate_runs(tmp_path):
+    print("setup: DFFHQNx2 D rising before CLK, 20 ps slews, searched and then simulated 1 ps either side")
+    kit, netlist, search = searched(
+        tmp_path, lambda c: lambda value: c.setup("D", "rise", SLEW, SLEW, value), FULL_BRACKET, LONG_SEPARATION)
+    limit = search.passing
+    print(f"setup: limit {limit / PS:.2f} ps after {search.trials} trials")
+
+    session = Session(kit.models, kit.osdi, tmp_path / "separate")
+    arrival = {}
+    for label, separation in (("long", LONG_SEPARATION), ("above", limit + 1 * PS), ("below", limit - 1 * PS)):
+        start, end = ramp(CLOCK - separation)
+        clock = SET_LOW + [(ramp(CLOCK)[0], 0), (ramp(CLOCK)[1], 0.7)]
+        data = [(0, 0), (start, 0), (end, 0.7)]
+        result = session.run(separate_deck(netlist, f"setup_{label}", clock, data, 1600 * PS))
+        crossed = first_crossing(result, 0.35, "fall", CLOCK - RAMP)
+        arrival[label] = None if crossed is None else crossed - CLOCK
+    print(f"setup: arrivals {[(key, None if value is None else round(value / PS, 2)) for key, value in arrival.items()]}")
+    assert arrival["above"] is not None and arrival["above"] <= 1.1 * arrival["long"]
+    assert arrival["below"] is None or arrival["below"] > 1.1 * arrival["long"]
+
+
+def test_pulse_limit_against_separate_runs(tmp_path):
+    print("pulse: DFFHQNx2 high CLK pulse at 20 ps slew, searched and then simulated 1 ps either side")
+    wide = RAMP + LONG_SEPARATION
+    kit, netlist, search = searched(
+        tmp_path, lambda c: lambda width: [c.pulse(1, SLEW, width, "D", new) for new in (1, 0)],
+        (LOW_WIDTH, 2.5 * SLEW + 200 * PS), wide)
+    limit = search.passing
+    print(f"pulse: limit {limit / PS:.2f} ps after {search.trials} trials")
+
+    session = Session(kit.models, kit.osdi, tmp_path / "separate")
+
+    def run(width, new, label):
+        # QN starts at the other value: the stored value is the complement of the new data
+        stored = 1 - new
+        capture = [(0, 0), (300 * PS, 0), (300 * PS + RAMP, 0.7), (600 * PS, 0.7), (600 * PS + RAMP, 0)]
+        data = [(0, stored * 0.7), (700 * PS, stored * 0.7), (700 * PS + RAMP, new * 0.7)]
+        rise, _ = ramp(CLOCK)
+        clock = capture + [(rise, 0), (rise + RAMP, 0.7), (rise + width, 0.7), (rise + width + RAMP, 0)]
+        result = session.run(separate_deck(netlist, label, clock, data, 1800 * PS))
+        direction = "fall" if new else "rise"
+        crossed = first_crossing(result, 0.35, direction, CLOCK - RAMP)
+        time = numpy.asarray(result.vectors["time"])
+        final = float(numpy.asarray(result.vectors["v(qn)"])[-1])
+        settled = abs(final - (0.0 if new else 0.7)) <= 0.07
+        return (crossed - CLOCK) if crossed is not None and settled else None
+
+    reference = {new: run(wide, new, f"pulse_wide_{new}") for new in (1, 0)}
+    works = lambda width, label: all(
+        (arrival := run(width, new, f"pulse_{label}_{new}")) is not None and arrival <= 1.1 * reference[new]
+        for new in (1, 0)
+    )
+    above, below = works(limit + 1 * PS, "above"), works(limit - 1 * PS, "below")
+    print(f"pulse: references {[round(value / PS, 2) for value in reference.values()]} ps, works above {above}, below {below}")
+    assert above and not below

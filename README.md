@@ -15,8 +15,10 @@ On a fresh machine two commands do all the set-up and the work. Each makes its o
 | `make lib` | characterises the working set into `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib` |
 | `make check` | runs the tests, characterises the sample afresh into `build/lib/sample/` and signs it off |
 
-`make sample` builds only the sample library, `make bench` writes `reports/bench.md`, and each
-stage of one cell can be rerun alone:
+`make sample` builds only the sample library, `make bench` writes `reports/bench.md`,
+`make findings` compares the full library's cells with the kit's Liberty into
+`reports/findings.txt`, `make signoff-full` signs off the full library, and each stage of one cell
+can be rerun alone:
 
     make build/cells/DFFHQNx2_ASAP7_75t_R/tables.json
     .venv/bin/python -m anark.cli confirm DFFLQNx1_ASAP7_75t_R --arc CLK:QN
@@ -43,6 +45,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
 | Arcs and confirmation | `anark.arcs` | `build/cells/CELL/arcs.json` |
 | Timing | `anark.timing` | `build/cells/CELL/tables.json` |
 | Constraints and their gate | `anark.timing` | `build/cells/CELL/constraints.PROFILE.json`, `gate.PROFILE.json` |
+| Kit comparison | `anark.arcs.compare` | `build/cells/CELL/findings.PROFILE.txt`, `reports/findings.txt` |
 | Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
 
 All simulation goes through `anark.spice`: the libngspice session, the deck templates in
