@@ -458,10 +458,10 @@ def command_bench(args, kit):
     lines = [
         "# Benchmark",
         "",
-        f"Written by `make bench` (anark {__version__}) on {stamp}, on a machine with"
+        f"Written by `anark bench`, the command behind `make bench` (anark {__version__}), on {stamp}, on a machine with"
         f" {len(os.sched_getaffinity(0))} usable cores. The first table is read from the"
         f" {args.profile} build in `build/cells/`, as the stages counted it. The second comes from"
-        f" {measured['decks']} decks of {args.cells[0]} run afresh with no cache.",
+        f" {measured['decks']} decks of {args.cells[0]} run afresh with no cache.{' ' + args.run if args.run else ''}",
         "",
         *kind_table(rows),
         "",
@@ -508,6 +508,7 @@ def main(argv=None):
     bench.add_argument("--profile", default="sample", choices=("sample", "full"))
     bench.add_argument("--workers", type=int, default=0)
     bench.add_argument("--out", default="reports/bench.md")
+    bench.add_argument("--run", default="", help="a sentence naming the build that the counts come from")
     compare = commands.add_parser("compare")
     compare.add_argument("cell")
     compare.add_argument("--profile", default="full", choices=("sample", "full"))
