@@ -334,8 +334,11 @@ def command_liberty(args, kit):
                   f" measured {miss['measured_ps']:.2f} ps, table gives {miss['interpolated_ps']:.2f} ps")
         print(f"{args.cell} is left out of the {args.profile} library")
         return 0
-    record = cell_record(kit, discovery, tables, constraints["entries"])
-    write_cell(kit, record, out, args.profile)
+    from anark.liberty import read_liberty
+
+    library = read_liberty(kit.seq_liberty)
+    record = cell_record(kit, discovery, tables, constraints["entries"], library)
+    write_cell(kit, record, out, args.profile, library)
     print(f"wrote {out}")
 
 

@@ -21,12 +21,12 @@ def run_comment(profile):
     return f"make {'sample' if profile == 'sample' else 'lib'}, run {stamp}, every table from ngspice runs on the kit's netlist"
 
 
-def cell_record(kit, discovery, tables, constraints=()):
+def cell_record(kit, discovery, tables, constraints=(), library=None):
     from anark.liberty import cell_pg_pins, read_liberty
     from anark.liberty.lef import cell_area
 
     name = discovery["cell"]
-    library = read_liberty(kit.seq_liberty)
+    library = library or read_liberty(kit.seq_liberty)
     pins = []
     for pin in discovery["inputs"]:
         capacitance = tables["capacitance"][pin]
@@ -93,11 +93,11 @@ def cell_record(kit, discovery, tables, constraints=()):
     return record
 
 
-def write_cell(kit, record, out, profile):
+def write_cell(kit, record, out, profile, library=None):
     from anark.liberty import header, read_liberty, write_cell_library
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    head = header(read_liberty(kit.seq_liberty))
+    head = header(library or read_liberty(kit.seq_liberty))
     write_cell_library(out, head, record, library_name(kit), run_comment(profile))
 
 
