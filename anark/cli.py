@@ -429,7 +429,8 @@ def command_gate_report(args, kit):
         "",
         f"Written by `anark gate-report` (anark {__version__}) on {stamp} from the {args.profile} build"
         " in `build/cells/`. Each setup and hold table is interpolated at the fixed off-grid slew pairs"
-        " of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps.",
+        " of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps."
+        f"{' ' + args.run if args.run else ''}",
         "",
         "| Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -523,6 +524,7 @@ def main(argv=None):
     gate_report.add_argument("cells", nargs="+")
     gate_report.add_argument("--profile", default="sample", choices=("sample", "full"))
     gate_report.add_argument("--out", default="reports/constraint-gate.md")
+    gate_report.add_argument("--run", default="", help="a sentence naming the build that the gate ran in")
     args = parser.parse_args(argv)
 
     try:

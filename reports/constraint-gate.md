@@ -1,6 +1,6 @@
 # Constraint gate
 
-Written by `anark gate-report` (anark 0.1.0) on 2026-12-19 23:46 UTC from the sample build in `build/cells/`. Each setup and hold table is interpolated at the fixed off-grid slew pairs of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps.
+Written by `anark gate-report` (anark 0.1.0) on 2026-12-20 00:47 UTC from the sample build in `build/cells/`. Each setup and hold table is interpolated at the fixed off-grid slew pairs of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps. That build was made by .ci/run in a clean clone of commit 4416656 under taskset -c 0,1, which took 1449 s from start to end.
 
 | Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
