@@ -97,3 +97,26 @@ def test_contradiction_is_reported_not_raised(capsys):
     printed = capsys.readouterr().out
     assert "CONTRADICTED: D rise never moves QN" in printed and "1 of 2 claims" in printed
     assert not report_fails(report[:1])
+
+
+def test_side_sets_cover_every_side_state():
+    print("arcs: each deck pairs one event of each output edge until every side state is covered")
+    from anark.arcs import side_sets
+
+    arc = {"events": {"fall": "f0", "rise": "r0"}, "side_events": {"fall": ["f0", "f1", "f2"], "rise": ["r0"]}}
+    assert side_sets(arc) == [{"fall": "f0", "rise": "r0"}, {"fall": "f1", "rise": "r0"}, {"fall": "f2", "rise": "r0"}]
+    assert side_sets({"events": {"fall": "f0", "rise": "r0"}}) == [{"fall": "f0", "rise": "r0"}]
+
+
+def test_scan_flop_clock_arc_lists_each_side_state_once():
+    print("arcs: a clock arc that responds with the select at either level keeps each side state once")
+    events = []
+    for select in (0, 1):
+        for stored, data in ((0, 1), (1, 0)):
+            before = {"CLK": 0, "D": data, "SE": select, "SI": data}
+            for copy in range(2):
+                events.append(event("CLK", "rise", before, stored, "fall" if data else "rise"))
+    discovery = flop_discovery("rise")
+    discovery["events"] = events
+    arc = derive(discovery)["arcs"][0]
+    assert len(arc["side_events"]["fall"]) == 2 and len(arc["side_events"]["rise"]) == 2
