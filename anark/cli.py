@@ -205,9 +205,9 @@ def command_timing(args, kit):
 
     meter.close("delay")
     capacitance = {}
-    for pin in discovery["inputs"]:
-        deck, marks = capacitance_deck(bench, discovery, pin, 1.44 * FF)
-        result = pool.run([deck])[0]
+    jobs = [capacitance_deck(bench, discovery, pin, 1.44 * FF) for pin in discovery["inputs"]]
+    results = pool.run([deck for deck, _ in jobs])
+    for pin, (_, marks), result in zip(discovery["inputs"], jobs, results):
         capacitance[pin] = read_capacitance(bench, marks, result.measures)
         print(f"{args.cell}: {pin} capacitance {capacitance[pin]['capacitance']:.4f} fF")
 
