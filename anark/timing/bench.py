@@ -7,8 +7,8 @@ from anark.timing.stimulus import PS, Stimulus, node
 
 FF = 1e-15
 
-# Largest time step. On DFFHQNx2 it moved four constraint limits by 0.2 ps at most against 2 ps,
-# and two delays by under 0.1 ps against 1 ps.
+# Largest time step. In runs of 2026-12-19 on DFFHQNx2 it moved four constraint limits by 0.2 ps
+# at most against 2 ps, and two delays by under 0.1 ps against 1 ps.
 STEP = 5 * PS
 
 
