@@ -9,7 +9,8 @@ to the plan while building them (hold judged from both stored values, narrow sea
 the slowest side state, capacitance states, the clock gate's test pin), and broke them with
 simulations on the built netlists. Those findings are D1 to D7. Their figures come from the reviewer's
 ngspice runs of 2026-12-19 on the sample build of that day, which still had the four-point
-constraint grid, and D3's 20.4 ps from the signoff run of the same build. The table keeps each finding with
+constraint grid, and D3's 20.4 ps from the team's signoff run of 2026-12-19 on the first constraint tables,
+whose holds were judged by the glitch rule alone. The table keeps each finding with
 its fix and the test or run that covers it. Where the part is not built yet, the
 covering test is named as pending, with its row in ``signoff/pending``.
 
