@@ -4,8 +4,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from anark.errors import AnarkError
 
-class KitError(Exception):
+
+class KitError(AnarkError):
     pass
 
 

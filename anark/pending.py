@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+from anark.errors import AnarkError
+
+
 KEY = re.compile(r"^(?P<key>[A-Za-z0-9_.*%:/+-]+)\s+(?P<reason>\S.*)$")
 
 # accuracy gates never stand on the list
@@ -13,7 +16,7 @@ ACCURACY = (
 )
 
 
-class PendingError(Exception):
+class PendingError(AnarkError):
     pass
 
 

@@ -2,8 +2,10 @@
 
 from collections import defaultdict
 
+from anark.errors import AnarkError
 
-class ArcError(Exception):
+
+class ArcError(AnarkError):
     pass
 
 

@@ -4,6 +4,9 @@ import re
 from itertools import product
 from pathlib import Path
 
+from anark.errors import AnarkError
+
+
 X = "X"
 PASS_LIMIT = 8
 
@@ -22,7 +25,7 @@ NEXT_ENTRIES = {"L", "H", "N", "X", "-", "L/H", "H/L"}
 DEFAULT_WHEN = "no when"
 
 
-class CompareError(Exception):
+class CompareError(AnarkError):
     pass
 
 

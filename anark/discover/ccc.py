@@ -5,8 +5,10 @@ from dataclasses import dataclass, field
 
 import networkx as nx
 
+from anark.errors import AnarkError
 
-class DiscoveryError(Exception):
+
+class DiscoveryError(AnarkError):
     pass
 
 

@@ -3,10 +3,11 @@
 import re
 from pathlib import Path
 
+from anark.errors import AnarkError
 from anark.kit import kit as find_kit
 
 
-class LefError(Exception):
+class LefError(AnarkError):
     pass
 
 

@@ -6,8 +6,10 @@ from pathlib import Path
 
 from lark import Lark, Transformer, UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
 
+from anark.errors import AnarkError
 
-class LibertyError(Exception):
+
+class LibertyError(AnarkError):
     pass
 
 

@@ -2,8 +2,10 @@
 
 from dataclasses import dataclass, field
 
+from anark.errors import AnarkError
 
-class NetlistError(Exception):
+
+class NetlistError(AnarkError):
     pass
 
 

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from anark.errors import AnarkError
+
+
 LIBRARY = "/usr/local/lib/libngspice.so"
 
 RETRIES = 1
@@ -35,7 +38,7 @@ SCALE = {
 }
 
 
-class SimulationError(Exception):
+class SimulationError(AnarkError):
     def __init__(self, path, message, attempts=1):
         super().__init__(str(path), message, attempts)
         self.path = str(path)

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from anark.errors import AnarkError
 from anark.arcs import ArcError
 from anark.timing.bench import FF
 from anark.timing.stimulus import PS, Placed, node
@@ -19,7 +20,7 @@ STEPS = 12
 EXTENSIONS = 3
 
 
-class SearchError(Exception):
+class SearchError(AnarkError):
     pass
 
 

@@ -1,5 +1,6 @@
 """Constraint gate against direct bisection"""
 
+from anark.errors import AnarkError
 from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches, settle_holds,
 )
@@ -14,7 +15,7 @@ START_WIDTH = 5 * PS
 CHECKS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold", "hold_falling": "hold"}
 
 
-class GateError(Exception):
+class GateError(AnarkError):
     pass
 
 
