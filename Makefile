@@ -12,6 +12,7 @@ LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
 .PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 venv: $(VENV)/.installed
 

@@ -3,7 +3,7 @@
 from anark.discover import discover
 from anark.kit import kit as open_kit
 from anark.netlist import read_cell, write_simulated
-from anark.timing.bench import Bench, Thresholds
+from anark.testbench import Bench, Thresholds
 
 
 def kit_bench(folder, name):

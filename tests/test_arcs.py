@@ -87,7 +87,7 @@ def test_missing_measure_fails():
 
 def test_contradiction_is_reported_not_raised(capsys):
     print("arcs: a contradicted claim is printed and fails the command")
-    from anark.cli import report_fails
+    from anark.arcs.stage import report_fails
 
     report = [
         {"claim": "CLK rise moves QN (fall)", "agrees": True, "seen": "from 0.7 V to 0 V"},

@@ -5,7 +5,7 @@ import pytest
 from anark.kit import kit as open_kit
 from anark.netlist import Cell
 from anark.spice import Pool
-from anark.timing.bench import FF, Bench, Thresholds
+from anark.testbench import FF, Bench, Thresholds
 from anark.timing.capacitance import capacitance_deck, read_capacitance
 
 from pathlib import Path

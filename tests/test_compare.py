@@ -15,7 +15,7 @@ from anark.arcs.compare import (
 )
 from anark.discover import discover
 from anark.kit import kit
-from anark.liberty.reader import read_liberty
+from anark.formats.liberty_reader import read_liberty
 from anark.netlist import read_cell, write_simulated
 
 CASES = Path(__file__).parent / "cases"

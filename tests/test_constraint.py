@@ -7,7 +7,7 @@ from anark.arcs import ArcError
 from anark.timing.constraint import (
     STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, run_searches,
 )
-from anark.timing.stimulus import PS, Placed, placed_points
+from anark.testbench.stimulus import PS, Placed, placed_points
 
 
 # searches against a made-up cell whose limit is known

@@ -3,11 +3,10 @@
 import numpy
 
 from anark.spice import Deck, Pool, Session, options_line
-from anark.timing.bench import FF
+from anark.testbench import FF, PS
 from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, Constraints, Search, references, run_searches,
 )
-from anark.timing.stimulus import PS
 from conftest import kit_bench
 
 CELL = "DFFHQNx2_ASAP7_75t_R"

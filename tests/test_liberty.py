@@ -7,11 +7,11 @@ from pathlib import Path
 import pytest
 
 from anark.kit import kit
-from anark.liberty.lef import LefError, cell_area, lef_path
-from anark.liberty.reader import (
+from anark.formats.lef import LefError, cell_area, lef_path
+from anark.formats.liberty_reader import (
     LibertyError, cell_pg_pins, header, kit_index, kit_table, parse_liberty, read_liberty,
 )
-from anark.liberty.writer import check_with_tools, merge_libraries, write_cell_library
+from anark.formats.liberty_writer import check_with_tools, merge_libraries, write_cell_library
 
 CASES = Path(__file__).parent / "cases"
 FLOP = "DFFHQNx2_ASAP7_75t_R"

@@ -2,7 +2,7 @@
 
 import pytest
 
-from anark.timing.stimulus import PS, Stimulus
+from anark.testbench import PS, Stimulus
 
 
 def test_ramps_and_edges():

@@ -89,3 +89,26 @@ def derive(discovery):
             "side_events": side_events,
         })
     return {"arcs": arcs, "rejected": rejected}
+
+
+def arc_differences(derived, recorded):
+    """Lines naming each arc whose record differs from what discovery derives, events and side states too."""
+    ours = {(arc["related_pin"], arc["pin"]): arc for arc in derived}
+    theirs = {}
+    for arc in recorded:
+        if not isinstance(arc, dict) or "related_pin" not in arc or "pin" not in arc:
+            return [f"an arc record is not whole: {str(arc)[:80]}"]
+        theirs[(arc["related_pin"], arc["pin"])] = arc
+    lines = []
+    for key in sorted(set(ours) | set(theirs)):
+        name = f"{key[0]} to {key[1]}"
+        if key not in theirs:
+            lines.append(f"discovery derives {name}, which the record lacks")
+        elif key not in ours:
+            lines.append(f"the record holds {name}, which discovery does not derive")
+        else:
+            fields = sorted(field for field in set(ours[key]) | set(theirs[key])
+                            if ours[key].get(field) != theirs[key].get(field))
+            if fields:
+                lines.append(f"the record of {name} differs from discovery in {', '.join(fields)}")
+    return lines

@@ -2,9 +2,9 @@
 
 import re
 from itertools import product
-from pathlib import Path
 
 from anark.errors import AnarkError
+from anark.files import write_text
 
 
 X = "X"
@@ -762,7 +762,4 @@ def write_findings(path, lines):
     for line in lines:
         if not isinstance(line, str) or "\n" in line:
             raise CompareError(f"a finding must be one line of text, got {line!r}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(line + "\n" for line in lines))
-    return path
+    return write_text(path, "".join(line + "\n" for line in lines))

@@ -1,8 +1,6 @@
 """Confirmation runs of claimed and rejected arcs"""
 
-from anark.timing.bench import FF
-from anark.timing.delay import add_event
-from anark.timing.stimulus import PS, node
+from anark.testbench import FF, PS, add_event, node
 
 SLEW = 20 * PS
 LOAD = 1.44 * FF

@@ -1,13 +1,1 @@
-"""Liberty reading and writing"""
-
-from anark.liberty.reader import (
-    Group,
-    LibertyError,
-    cell_pg_pins,
-    header,
-    kit_index,
-    kit_table,
-    parse_liberty,
-    read_liberty,
-)
-from anark.liberty.writer import check_with_tools, merge_libraries, write_cell_library
+"""Liberty stage: cell records, admission and merge"""

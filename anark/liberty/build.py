@@ -1,10 +1,12 @@
-"""Liberty records from measured tables"""
+"""Liberty records from discovery and measured tables"""
 
 import datetime
 import os
-from pathlib import Path
 
-from anark import __version__
+from anark.arcs import derive
+from anark.arcs.checks import checks, describe_check
+from anark.formats import LibertyError, cell_pg_pins, header, merge_libraries, read_liberty, write_cell_library
+from anark.formats.lef import cell_area
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 FF_KEYS = ("variables", "clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
@@ -21,19 +23,82 @@ def run_comment(profile):
     return f"make {'sample' if profile == 'sample' else 'lib'}, run {stamp}, every table from ngspice runs on the kit's netlist"
 
 
-def cell_record(kit, discovery, tables, constraints=(), library=None):
-    from anark.liberty import cell_pg_pins, read_liberty
-    from anark.liberty.lef import cell_area
+def delay_timings(discovery, tables, missing, unused):
+    """Timing groups of every discovered arc, each output edge's tables looked up by pins and edge."""
+    measured = {(arc["related_pin"], arc["pin"]): arc for arc in tables["arcs"]}
+    asked = set()
+    timings = {}
+    for arc in derive(discovery)["arcs"]:
+        key = (arc["related_pin"], arc["pin"])
+        asked.add(key)
+        found = {}
+        for edge in sorted(arc["events"]):
+            delay, transition = f"cell_{edge}", f"{edge}_transition"
+            source = measured.get(key)
+            if source is None or delay not in source["tables"] or transition not in source["tables"]:
+                missing.append(f"{arc['related_pin']} to {arc['pin']} with {arc['pin']} {edge} ({arc['timing_type']})")
+                continue
+            for name in (delay, transition):
+                found[name] = {"index_1": source["index_1"], "index_2": source["index_2"], "values": source["tables"][name]}
+        if found:
+            timings.setdefault(arc["pin"], []).append({
+                "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                "timing_sense": arc["timing_sense"], "tables": found,
+                "max_capacitance": measured[key]["max_capacitance"],
+            })
+    unused += [f"{related} to {pin} delay tables" for related, pin in measured if (related, pin) not in asked]
+    return timings
 
+
+def check_timings(discovery, entries, missing, unused):
+    """Timing groups of every discovered check, each table looked up by pins, timing_type and edge."""
+    measured = {(entry["pin"], entry["related_pin"], entry["timing_type"]): entry for entry in entries}
+    asked = set()
+    timings = {}
+    for check in checks(discovery):
+        key = (check["pin"], check["related_pin"], check["timing_type"])
+        asked.add(key)
+        source = measured.get(key, {"tables": {}})
+        found = {name: source["tables"][name] for name in check["tables"] if name in source["tables"]}
+        absent = [name for name in check["tables"] if name not in found]
+        if absent:
+            missing.append(describe_check(check, absent))
+        if found:
+            timings.setdefault(check["pin"], []).append({
+                "related_pin": check["related_pin"], "timing_type": check["timing_type"], "tables": found,
+            })
+    unused += [f"{timing_type} of {pin} against {related}" for pin, related, timing_type in measured
+               if (pin, related, timing_type) not in asked]
+    return timings
+
+
+def input_slews(pin, tables, entries):
+    """Input slews in ps at which a pin was characterised, over every measured table, written or not."""
+    slews = []
+    for arc in tables["arcs"]:
+        if arc["related_pin"] == pin:
+            slews += arc["index_1"]
+    for entry in entries:
+        for table in entry["tables"].values():
+            if entry["pin"] == pin:
+                slews += table["index_1"]
+            elif entry["related_pin"] == pin:
+                slews += table.get("index_2", [])
+    return slews
+
+
+def cell_record(kit, discovery, tables, constraints=(), library=None, capacitance_slew=None):
+    """The cell's Liberty record, its missing arcs and checks, and the tables that no arc asked for."""
     name = discovery["cell"]
     library = library or read_liberty(kit.seq_liberty)
+    missing, unused = [], []
+    delays = delay_timings(discovery, tables, missing, unused)
+    constraint_timings = check_timings(discovery, constraints, missing, unused)
+
     pins = []
     for pin in discovery["inputs"]:
         capacitance = tables["capacitance"][pin]
-        checks = [
-            {"related_pin": entry["related_pin"], "timing_type": entry["timing_type"], "tables": entry["tables"]}
-            for entry in constraints if entry["pin"] == pin
-        ]
+        slews = input_slews(pin, tables, constraints) or ([capacitance_slew] if capacitance_slew else [])
         pins.append({
             "name": pin,
             "direction": "input",
@@ -41,26 +106,14 @@ def cell_record(kit, discovery, tables, constraints=(), library=None):
             "capacitance": capacitance["capacitance"],
             "rise_capacitance": capacitance["rise_capacitance"],
             "fall_capacitance": capacitance["fall_capacitance"],
+            "max_transition": max(slews) if slews else None,
             "related_power_pin": "VDD",
             "related_ground_pin": "VSS",
-            "timing": checks,
+            "timing": constraint_timings.get(pin, []),
         })
     for output in discovery["outputs"]:
-        timings = []
-        loads = []
-        for arc in tables["arcs"]:
-            if arc["pin"] != output:
-                continue
-            loads.append(arc["max_capacitance"])
-            timings.append({
-                "related_pin": arc["related_pin"],
-                "timing_type": arc["timing_type"],
-                "timing_sense": arc["timing_sense"],
-                "tables": {
-                    table: {"index_1": arc["index_1"], "index_2": arc["index_2"], "values": arc["tables"][table]}
-                    for table in DELAY_TABLES
-                },
-            })
+        timings = delays.get(output, [])
+        loads = [timing.pop("max_capacitance") for timing in timings]
         pins.append({
             "name": output,
             "direction": "output",
@@ -76,6 +129,12 @@ def cell_record(kit, discovery, tables, constraints=(), library=None):
         "pg_pins": cell_pg_pins(library, name),
         "pins": pins,
     }
+
+    # Keep a cell with any unmeasured arc or check away from synthesis, and say why
+    if missing:
+        record["dont_use"] = True
+        record["comments"] = [f"dont_use: not measured yet: {item}" for item in missing]
+
     storage = discovery["storage"]
     group = storage["group"]
     if group == "ff":
@@ -90,28 +149,27 @@ def cell_record(kit, discovery, tables, constraints=(), library=None):
         for flag in GATE_FLAGS:
             if discovery["pins"][pin["name"]].get(flag):
                 pin[flag] = True
-    return record
+    return record, missing, unused
+
+
+def largest_slew(record):
+    slews = [pin["max_transition"] for pin in record["pins"] if pin.get("max_transition")]
+    return max(slews) if slews else None
 
 
 def write_cell(kit, record, out, profile, library=None):
-    from anark.liberty import header, read_liberty, write_cell_library
-
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
     head = header(library or read_liberty(kit.seq_liberty))
-    write_cell_library(out, head, record, library_name(kit), run_comment(profile))
+    write_cell_library(out, head, record, library_name(kit), run_comment(profile), max_transition=largest_slew(record))
 
 
 def merge(kit, folder, profile, cells):
-    from anark.liberty import merge_libraries
-
-    folder = Path(folder)
     paths = [folder / "cells" / f"{cell}.lib" for cell in cells]
     present = [path for path in paths if path.is_file()]
     for path in paths:
         if not path.is_file():
             print(f"left out: {path.stem} has no Liberty in {folder / 'cells'}")
     if not present:
-        raise FileNotFoundError(f"no cell Liberty under {folder / 'cells'}")
+        raise LibertyError(f"no cell Liberty under {folder / 'cells'}: run anark liberty for the cells first")
     out = folder / f"{library_name(kit)}.lib"
     merge_libraries(present, out, library_name(kit), run_comment(profile))
     return out

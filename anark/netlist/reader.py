@@ -8,6 +8,8 @@ from pathlib import Path
 
 from lark import Lark, Transformer, UnexpectedInput
 
+from anark.files import write_text
+
 from .model import Cell, CellNotFound, Device, NetlistError
 
 SUPPLIES = {"vdd": "VDD", "vss": "VSS"}
@@ -432,8 +434,4 @@ def simulated_text(path, cell_name):
 
 
 def write_simulated(path, cell_name, out_path):
-    text = simulated_text(path, cell_name)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
-    return out_path
+    return write_text(out_path, simulated_text(path, cell_name))

@@ -3,21 +3,19 @@
 import shutil
 import time
 
+from anark.files import load_json
 from anark.spice import Cache, Pool
-from anark.timing.bench import FF
+from anark.testbench import FF, PS, open_bench
 from anark.timing.delay import arc_deck
-from anark.timing.stimulus import PS
 
 SLEWS = (5.0, 40.0, 320.0)
 LOADS = (1.44, 11.52, 46.08, 92.16)
 
 
-def fixed_decks(kit, cell):
-    from anark.cli import load_json, make_bench
-
-    discovery = load_json(f"build/cells/{cell}/discovery.json")
-    arcs = load_json(f"build/cells/{cell}/arcs.json")
-    bench, _ = make_bench(kit, cell, discovery)
+def fixed_decks(kit, build, cell):
+    discovery = load_json(build.discovery(cell), "discover")
+    arcs = load_json(build.arcs(cell), "arcs")
+    bench, _ = open_bench(kit, build.netlist(cell), cell, discovery)
     arc = arcs["arcs"][0]
     return [arc_deck(bench, arc, slew * PS, load * FF)[0] for slew in SLEWS for load in LOADS]
 
@@ -35,8 +33,8 @@ def run_once(kit, decks, workers, folder):
     return {"workers": workers, "wall": wall, "core": core, "hits": hits}
 
 
-def speedup(kit, cell, workers, folder):
-    decks = fixed_decks(kit, cell)
+def speedup(kit, build, cell, workers, folder):
+    decks = fixed_decks(kit, build, cell)
     runs = [run_once(kit, decks, 1, folder / "w1")]
     if workers > 1:
         runs.append(run_once(kit, decks, workers, folder / f"w{workers}"))

@@ -1,9 +1,7 @@
 """Input pin capacitance by charge over swing"""
 
 from anark.arcs import ArcError
-from anark.timing.bench import FF
-from anark.timing.delay import add_event
-from anark.timing.stimulus import PS, node
+from anark.testbench import FF, PS, add_event, node
 
 CAP_SLEW = 40 * PS
 CAP_WINDOW = 150 * PS
@@ -50,3 +48,14 @@ def read_capacitance(bench, marks, measures):
         raise ArcError(f"{bench.cell.name}: capacitance needs both edges, measured {sorted(marks.values())}")
     rise, fall = max(found["rise"]), max(found["fall"])
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+
+
+def measure_capacitance(pool, bench, discovery, load):
+    """Capacitance of every input pin, all pins' decks in one pool call."""
+    jobs = [capacitance_deck(bench, discovery, pin, load) for pin in discovery["inputs"]]
+    results = pool.run([deck for deck, _ in jobs])
+    found = {}
+    for pin, (_, marks), result in zip(discovery["inputs"], jobs, results):
+        found[pin] = read_capacitance(bench, marks, result.measures)
+        print(f"{bench.cell.name}: {pin} capacitance {found[pin]['capacitance']:.4f} fF")
+    return found

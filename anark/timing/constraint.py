@@ -6,8 +6,7 @@ import numpy
 
 from anark.errors import AnarkError
 from anark.arcs import ArcError
-from anark.timing.bench import FF
-from anark.timing.stimulus import PS, Placed, node
+from anark.testbench import PS, Placed, node
 
 REACH_HOLD = 100 * PS
 REACH_SLEW = 10 * PS

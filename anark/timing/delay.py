@@ -1,33 +1,10 @@
 """Delay and slew of one arc"""
 
-from anark.arcs import ArcError
-from anark.timing.bench import FF, settle_time
-from anark.timing.stimulus import PS, node
+from anark.arcs import ArcError, side_sets
+from anark.testbench import FF, PS, add_event, node
+from anark.timing.refine import refine
 
-REACH_HOLD = 150 * PS
-REACH_SLEW = 10 * PS
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def toggled(event):
-    vector = dict(event["before"])
-    vector[event["pin"]] = 1 if event["edge"] == "rise" else 0
-    return vector
-
-
-def add_event(stimulus, event, slew, load, mark):
-    reach = [dict(vector) for vector in event["reach"]]
-
-    # drive the claimed edge from its own start level, whatever the path left behind
-    start = 0 if event["edge"] == "rise" else 1
-    if reach[-1][event["pin"]] != start:
-        reach.append({**reach[-1], event["pin"]: start})
-
-    for position, vector in enumerate(reach):
-        last = position == len(reach) - 1
-        stimulus.add(vector, settle_time(load) if last else REACH_HOLD, REACH_SLEW)
-    hold = slew / 0.8 + 2 * settle_time(load) + 100 * PS
-    stimulus.add(toggled(event), hold, slew, mark)
 
 
 def arc_deck(bench, arc, slew, load, events=None):
@@ -81,3 +58,40 @@ def read_point(bench, output, edges, marks, measures):
         found[f"cell_{output_edge}"] = delay / PS
         found[f"{output_edge}_transition"] = transition / PS
     return found
+
+
+def measure_arc(pool, bench, arc, index_1, index_2, bound_pct, bound_ps):
+    """Delay and slew tables of one arc over the grid, refined, each point the slowest side state."""
+    sets = side_sets(arc)
+    if len(sets) > 1:
+        print(f"  {len(sets)} side states, the slowest kept at each point")
+
+    def measure(points):
+        decks, meta = [], []
+        for slew, load in points:
+            for events in sets:
+                deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF, events)
+                decks.append(deck)
+                meta.append((edges, marks))
+        results = pool.run(decks)
+        found = [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
+        width = len(sets)
+        return [
+            {name: max(item[name] for item in found[start:start + width]) for name in TABLES}
+            for start in range(0, len(found), width)
+        ]
+
+    refined = refine(measure, index_1, index_2, TABLES, bound_pct, bound_ps)
+    print(f"  added {refined.added[0]} slews and {refined.added[1]} loads, {len(refined.misses)} misses left")
+    return {
+        "related_pin": arc["related_pin"], "pin": arc["pin"],
+        "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+        "index_1": refined.index_1, "index_2": refined.index_2, "tables": refined.tables,
+        "added": refined.added,
+        "misses": [
+            {"table": miss.table, "slew_ps": miss.point[0], "load_ff": miss.point[1],
+             "measured_ps": miss.measured, "interpolated_ps": miss.interpolated}
+            for miss in refined.misses
+        ],
+        "max_capacitance": max(index_2),
+    }

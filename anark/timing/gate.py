@@ -5,7 +5,7 @@ from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches, settle_holds,
 )
 from anark.timing.interp import interpolate
-from anark.timing.stimulus import PS
+from anark.testbench import PS
 
 # inside an interval of both axes, and in the last interval, of the sample and the full grids
 GATE_POINTS = ((12.0, 30.0), (60.0, 120.0), (140.0, 260.0), (250.0, 250.0))

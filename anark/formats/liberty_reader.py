@@ -37,6 +37,8 @@ class Group:
     attributes: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     line: int = 0
+    end_line: int = 0
+    comments: list = field(default_factory=list)
 
     @property
     def name(self):
@@ -130,8 +132,8 @@ class _Builder(Transformer):
         return Attribute(str(name), arguments or [], True, name.line)
 
     def group(self, children):
-        name, arguments, *body = children
-        group = Group(str(name), arguments or [], line=name.line)
+        name, arguments, *body, close = children
+        group = Group(str(name), arguments or [], line=name.line, end_line=close.line)
         for item in body:
             if isinstance(item, Group):
                 group.groups.append(item)
@@ -144,6 +146,7 @@ class _Builder(Transformer):
 
 
 _PARSER = None
+_COMMENTS = []
 
 
 def _parser():
@@ -151,8 +154,18 @@ def _parser():
     if _PARSER is None:
         grammar = (Path(__file__).with_name("liberty.lark")).read_text()
         _PARSER = Lark(grammar, parser="lalr", lexer="contextual", transformer=_Builder(),
-                       maybe_placeholders=True)
+                       maybe_placeholders=True, lexer_callbacks={"COMMENT": _COMMENTS.append})
     return _PARSER
+
+
+def _attach_comments(group, comments):
+    """Give each comment to the innermost group that holds its line."""
+    for child in group.groups:
+        inside = [token for token in comments if child.line <= token.line <= child.end_line]
+        if inside:
+            _attach_comments(child, inside)
+            comments = [token for token in comments if token not in inside]
+    group.comments.extend(" ".join(str(token)[2:-2].split()) for token in comments)
 
 
 def _describe(error, text):
@@ -171,6 +184,7 @@ def _describe(error, text):
 
 
 def parse_liberty(text, source="<text>"):
+    _COMMENTS.clear()
     try:
         statements = _parser().parse(text)
     except UnexpectedInput as error:
@@ -184,7 +198,10 @@ def parse_liberty(text, source="<text>"):
         raise LibertyError(f"{source}:{strays[0].line}: {strays[0].name or strays[0].kind} outside the library group")
     if len(libraries) != 1:
         raise LibertyError(f"{source}: {len(libraries)} library groups, expected one")
-    return libraries[0]
+    library = libraries[0]
+    _attach_comments(library, [token for token in _COMMENTS if library.line <= token.line <= library.end_line])
+    _COMMENTS.clear()
+    return library
 
 
 def read_liberty(path):

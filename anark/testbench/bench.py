@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from anark.spice import Deck, options_line, render
-from anark.timing.stimulus import PS, Stimulus, node
+from anark.testbench.stimulus import PS, Stimulus, node
 
 FF = 1e-15
 

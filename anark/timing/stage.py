@@ -1,0 +1,152 @@
+"""Timing, constraint and gate stages"""
+
+from anark.arcs import ArcError, arc_differences, derive
+from anark.files import load_json, save_json
+from anark.formats import kit_index
+from anark.spice.meter import Meter, cell_pool
+from anark.testbench import FF, open_bench
+from anark.timing.capacitance import measure_capacitance
+from anark.timing.constraint import Constraints, grid_tables, pulse_tables, unsupported
+from anark.timing.delay import measure_arc
+from anark.timing.gate import run_gate as gate_points, worst_by_table
+
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+ASYNCHRONOUS = ("clear", "preset")
+CAPACITANCE_LOAD = 1.44 * FF
+
+# Constraint slews of the sample profile in ps. The midpoint 200 ps of the last interval is
+# there because hold bends most in that interval.
+SAMPLE_GRID = [5.0, 20.0, 80.0, 200.0, 320.0]
+
+# Constraint limits are found to 0.2 ps, so two decimals carry all they know
+CONSTRAINT_DIGITS = 2
+
+
+def checked_arcs(discovery, recorded):
+    """The arcs of arcs.json, once they agree with what discovery derives."""
+    if not isinstance(recorded, dict) or not isinstance(recorded.get("arcs"), list):
+        raise ArcError("arcs.json holds no list of arcs: rerun anark arcs")
+    differences = arc_differences(derive(discovery)["arcs"], recorded["arcs"])
+    if differences:
+        raise ArcError(f"arcs.json does not match discovery.json: {'; '.join(differences)}. Rerun anark arcs")
+    if not isinstance(recorded.get("confirmation"), list):
+        raise ArcError("arcs.json holds no confirmation runs: rerun anark arcs")
+    contradicted = [line.get("claim") for line in recorded["confirmation"] if line.get("agrees") is not True]
+    if contradicted:
+        raise ArcError(f"ngspice contradicted {len(contradicted)} claims of arcs.json ({'; '.join(contradicted)}):"
+                       " mend discovery and rerun anark arcs")
+    return recorded["arcs"]
+
+
+def run_timing(kit, build, cell):
+    discovery = load_json(build.discovery(cell), "discover")
+    arcs = checked_arcs(discovery, load_json(build.arcs(cell), "arcs"))
+    bench, library = open_bench(kit, build.netlist(cell), cell, discovery)
+    with cell_pool(kit, build, cell) as pool:
+        meter = Meter(pool)
+        measured = []
+        for arc in arcs:
+            if discovery["pins"][arc["related_pin"]]["role"] in ASYNCHRONOUS:
+                print(f"{cell}: {arc['related_pin']} to {arc['pin']} is asynchronous and not measured yet")
+                continue
+            index_1, index_2 = kit_index(library, cell, arc["pin"], arc["related_pin"], "cell_rise")
+            print(f"{cell}: {arc['related_pin']} to {arc['pin']} on {len(index_1)} by {len(index_2)} points")
+            measured.append(measure_arc(pool, bench, arc, index_1, index_2, BOUND_PCT, BOUND_PS))
+        meter.close("delay")
+        capacitance = measure_capacitance(pool, bench, discovery, CAPACITANCE_LOAD)
+        meter.close("capacitance")
+    save_json(build.tables(cell), {"cell": cell, "arcs": measured, "capacitance": capacitance, **meter.record()})
+    return 0
+
+
+def constraint_setup(kit, build, cell):
+    """The constraint bench: every output loaded with the first load of the kit's clock-to-output index."""
+    discovery = load_json(build.discovery(cell), "discover")
+    bench, library = open_bench(kit, build.netlist(cell), cell, discovery)
+    output = discovery["outputs"][0]
+    clock = next(pin for pin in discovery["inputs"] if discovery["pins"][pin]["role"] == "clock")
+    load = kit_index(library, cell, output, clock, "cell_rise")[1][0] * FF
+    return Constraints(bench, discovery, load), library
+
+
+def constraint_index(profile, constraints, library, cell):
+    """Constrained and related slews of setup and hold, and the slews of pulse width, in ps."""
+    if profile == "sample":
+        return SAMPLE_GRID, SAMPLE_GRID, SAMPLE_GRID
+    prefix = "rising" if constraints.active == "rise" else "falling"
+    index_1, index_2 = kit_index(library, cell, constraints.data[0], constraints.clock,
+                                 "rise_constraint", timing_type=f"setup_{prefix}")
+    pulse_index, _ = kit_index(library, cell, constraints.clock, constraints.clock,
+                               "rise_constraint", timing_type="min_pulse_width")
+    return index_1, index_2, pulse_index
+
+
+def rounded(entries):
+    for entry in entries:
+        for table in entry["tables"].values():
+            rows = table["values"]
+            if rows and isinstance(rows[0], list):
+                table["values"] = [[round(value, CONSTRAINT_DIGITS) for value in row] for row in rows]
+            else:
+                table["values"] = [round(value, CONSTRAINT_DIGITS) for value in rows]
+    return entries
+
+
+def run_constraints(kit, build, cell, profile):
+    out = build.constraints(cell, profile)
+    reason = unsupported(load_json(build.discovery(cell), "discover"))
+    if reason:
+        print(f"{cell}: no constraint tables, because {reason}")
+        save_json(out, {"cell": cell, "profile": profile, "entries": [], "not_built": reason, "kinds": {}})
+        return 0
+    constraints, library = constraint_setup(kit, build, cell)
+    index_1, index_2, pulse_index = constraint_index(profile, constraints, library, cell)
+    print(f"{cell}: setup and hold on {len(index_1)} by {len(index_2)} slews, pulse width on {len(pulse_index)}")
+    with cell_pool(kit, build, cell) as pool:
+        meter = Meter(pool)
+        entries, grid_trials = grid_tables(pool, constraints, index_1, index_2)
+        meter.close("setup_hold")
+        pulse, pulse_trials = pulse_tables(pool, constraints, pulse_index)
+        meter.close("min_pulse_width")
+    entries = rounded(entries + [pulse])
+    for entry in entries:
+        for name, table in sorted(entry["tables"].items()):
+            rows = table["values"] if "index_2" in table else [table["values"]]
+            flat = [value for row in rows for value in row]
+            print(f"  {entry['timing_type']} {entry['pin']} {name}: {min(flat):.2f} to {max(flat):.2f} ps")
+    save_json(out, {
+        "cell": cell, "profile": profile, "entries": entries,
+        "trials": {"setup_hold": grid_trials, "min_pulse_width": pulse_trials}, **meter.record(),
+    })
+    return 0
+
+
+def run_gate(kit, build, cell, profile):
+    out = build.gate(cell, profile)
+    measured = load_json(build.constraints(cell, profile), "constraints")
+    if "not_built" in measured:
+        print(f"{cell}: the constraint gate has nothing to judge, because {measured['not_built']}")
+        save_json(out, {
+            "cell": cell, "profile": profile, "items": [], "worst": [], "misses": 0,
+            "not_built": measured["not_built"], "kinds": {},
+        })
+        return 0
+    constraints, _ = constraint_setup(kit, build, cell)
+    with cell_pool(kit, build, cell) as pool:
+        meter = Meter(pool)
+        items = gate_points(pool, constraints, measured["entries"])
+        meter.close("constraint_gate")
+    for item in items:
+        print(f"{'pass' if item['passes'] else 'MISS'}: {cell} {item['timing_type']} {item['pin']} {item['table']}"
+              f" at {item['constrained_ps']:g}/{item['related_ps']:g} ps: table {item['table_ps']:.2f} ps,"
+              f" direct {item['direct_ps']:.2f} ps, error {item['error_ps']:+.2f} ps")
+    misses = [item for item in items if not item["passes"]]
+    save_json(out, {
+        "cell": cell, "profile": profile, "items": items, "worst": worst_by_table(items),
+        "misses": len(misses), **meter.record(),
+    })
+    if misses:
+        print(f"{cell}: {len(misses)} of {len(items)} gate points miss the 3 ps bound")
+        return 1
+    return 0
