@@ -1,7 +1,6 @@
 """Anark command line"""
 
 import argparse
-import signal
 import sys
 from pathlib import Path
 
@@ -103,16 +102,8 @@ def one_line(text):
     return " ".join(str(text).split())
 
 
-def terminate(number, frame):
-    raise SystemExit(128 + number)
-
-
 def main(argv=None):
     args = parser().parse_args(argv)
-
-    # End through the normal exit path on SIGTERM, so that the worker pool is shut down
-    signal.signal(signal.SIGTERM, terminate)
-
     try:
         kit = open_kit(args.kit, args.flavour, args.corner).check()
     except KitError as error:

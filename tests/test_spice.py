@@ -1,5 +1,6 @@
 """Simulation layer tests"""
 
+import ctypes.util
 import multiprocessing
 import os
 import re
@@ -12,7 +13,7 @@ import numpy as np
 import pytest
 
 from anark.kit import kit
-from anark.spice import Cache, Deck, Pool, Result, Session, SimulationError, options_line, render
+from anark.spice import Cache, Deck, LibraryError, Pool, Result, Session, SimulationError, options_line, render
 from anark.spice import deck as deck_module
 from anark.spice import ngspice
 from anark.spice.pool import claim_folder, default_workers
@@ -69,6 +70,39 @@ def meet(barrier):
     barrier.wait(120)
 
 
+def options_in_force(session, deck):
+    """Run deck and read back the options that ngspice ran it with"""
+    report = []
+    free = session._free
+
+    def report_then_free():
+        session.library.capture()
+        session.library.command("option")
+        report.extend(line.partition(" ")[2].strip() for line in session.library.lines)
+        free()
+
+    session._free = report_then_free
+    try:
+        session.run(deck)
+    finally:
+        del session._free
+    values = {"solver": report[report.index("Matrix solver:") + 1]}
+    for line in report:
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.split()[0].lower()] = value.strip()
+    return values
+
+
+def option_applied(values, option):
+    name, _, value = option.partition("=")
+    if name == "klu":
+        return values["solver"] == "KLU"
+    if name == "method":
+        return values["integration"].lower().startswith(value)
+    return float(values[name]) == pytest.approx(ngspice.spice_number(value))
+
+
 @pytest.fixture(scope="module")
 def session(tmp_path_factory):
     print("\nstarting libngspice session")
@@ -77,8 +111,16 @@ def session(tmp_path_factory):
 
 # Decks and templates
 
-def test_options_line():
-    assert options_line() == ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+def test_options_line_is_applied(session):
+    print("\nreading back the options that ngspice ran the inverter with")
+    card, *options = options_line().split()
+    assert card == ".option" and options
+    applied = options_in_force(session, inverter_deck("options"))
+    plain = options_in_force(session, Deck("no_options", inverter_text().replace(options_line(), ""), files=(INVERTER,)))
+    for option in options:
+        print(f"{option}: {'in force' if option_applied(applied, option) else 'NOT in force'}")
+        assert option_applied(applied, option)
+    assert [option_applied(plain, option) for option in options] != [True] * len(options)
 
 
 def test_render_fills_and_refuses_missing_field(tmp_path, monkeypatch):
@@ -143,11 +185,15 @@ def test_judge_fixed_list():
     assert text[1] and text[2]
 
 
-def test_library_path_from_environment(monkeypatch):
-    print("\nloading libngspice from ANARK_LIBNGSPICE")
-    monkeypatch.setenv("ANARK_LIBNGSPICE", "/nonexistent/nokit/libngspice.so")
-    with pytest.raises(OSError, match="nokit"):
+@pytest.mark.parametrize("path", ["/nonexistent/nokit/libngspice.so", shutil.which("ls"), ctypes.util.find_library("c")])
+def test_library_path_from_environment(monkeypatch, path):
+    print(f"\nloading libngspice from ANARK_LIBNGSPICE={path}")
+    monkeypatch.setenv("ANARK_LIBNGSPICE", path)
+    with pytest.raises(LibraryError) as caught:
         ngspice.library()
+    message = str(caught.value)
+    print(message)
+    assert "ANARK_LIBNGSPICE" in message and path in message and "\n" not in message
     monkeypatch.setenv("ANARK_LIBNGSPICE", ngspice.LIBRARY)
     assert ngspice.library().path == ngspice.LIBRARY
 

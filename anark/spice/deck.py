@@ -40,14 +40,21 @@ def absolute_include(match):
     path = match.group(1).strip("\"'")
     if os.path.isabs(path):
         return match.group(0)
-    start, end = match.span(1)
-    card = match.group(0)
-    offset = match.start(0)
-    return card[: start - offset] + os.path.abspath(path) + card[end - offset:]
+    return with_path(match, os.path.abspath(path))
+
+
+def with_path(match, path):
+    """The include card of an INCLUDE match with its file replaced by path"""
+    text = match.string
+    return text[match.start(0): match.start(1)] + path + text[match.end(1): match.end(0)]
+
+
+def include_path(match):
+    return os.path.normpath(match.group(1).strip("\"'"))
 
 
 def included_files(text):
-    return [os.path.normpath(match.group(1).strip("\"'")) for match in INCLUDE.finditer(text)]
+    return [include_path(match) for match in INCLUDE.finditer(text)]
 
 
 def render(template_name, **fields):

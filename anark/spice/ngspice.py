@@ -49,6 +49,10 @@ class SimulationError(AnarkError):
         return f"{self.path}: {self.message}"
 
 
+class LibraryError(AnarkError):
+    pass
+
+
 @dataclass(frozen=True)
 class Result:
     name: str
@@ -83,7 +87,13 @@ class Library:
         # Pin OpenMP before libgomp is loaded with the library
         os.environ["OMP_NUM_THREADS"] = "1"
         self.path = path
-        self.handle = ctypes.CDLL(path)
+        try:
+            self.handle = ctypes.CDLL(path)
+            self.handle.ngSpice_Init
+        except (OSError, AttributeError) as error:
+            reason = str(error).removeprefix(f"{path}: ")
+            raise LibraryError(f"cannot load libngspice from {path} ({reason}). Set ANARK_LIBNGSPICE"
+                               " to the path of libngspice.so") from None
         self.handle.ngSpice_Init.argtypes = [
             SendChar, SendStat, ControlledExit, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p,
         ]

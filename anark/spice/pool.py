@@ -1,16 +1,26 @@
 """Worker pool"""
 
+import ctypes
 import dataclasses
 import fcntl
 import multiprocessing
 import os
+import signal
 import time
 from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
+from anark.errors import AnarkError
 from anark.spice.ngspice import Result, Session, SimulationError
 
 MOST_FOLDERS = 1024
+
+PR_SET_PDEATHSIG = 1
+
+
+class PoolError(AnarkError):
+    pass
 
 
 @dataclasses.dataclass
@@ -70,11 +80,30 @@ def run_deck(models, osdi, run_root, deck):
     return Outcome(value, seconds, str(session.workdir), os.getpid())
 
 
+def end_with_parent(parent):
+    # Have the kernel kill this worker with its parent, because a worker waiting on its queue never notices.
+    # The kernel watches the thread that started the worker, so a pool must be run from a thread that outlives it.
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+    # Leave at once if the parent went before the signal was armed
+    if os.getppid() != parent:
+        os._exit(1)
+
+
 def default_workers():
-    # count the cores this process may use, which taskset can narrow below os.cpu_count()
-    if os.environ.get("ANARK_WORKERS"):
-        return int(os.environ["ANARK_WORKERS"])
-    return len(os.sched_getaffinity(0)) or 1
+    # Count the cores this process may use, which taskset can narrow below os.cpu_count()
+    text = os.environ.get("ANARK_WORKERS")
+    if not text:
+        return len(os.sched_getaffinity(0)) or 1
+    try:
+        workers = int(text)
+    except ValueError:
+        workers = 0
+    if workers < 1:
+        raise PoolError(f"ANARK_WORKERS must be a whole number of at least 1, not {text!r}")
+    return workers
 
 
 class Pool:
@@ -95,7 +124,8 @@ class Pool:
         if self.executor is None:
             # Start workers by spawn, so that none inherits the parent's libngspice
             context = multiprocessing.get_context("spawn")
-            self.executor = ProcessPoolExecutor(self.workers, mp_context=context)
+            self.executor = ProcessPoolExecutor(self.workers, mp_context=context, initializer=end_with_parent,
+                                                initargs=(os.getpid(),))
         return self.executor
 
     def run(self, decks, errors="raise"):
@@ -118,13 +148,8 @@ class Pool:
             misses.append(index)
 
         # Run the misses and cache what succeeded
-        futures = [
-            (index, self._executor().submit(run_deck, self.models, self.osdi, self.run_root, decks[index]))
-            for index in misses
-        ]
         self.outcomes = []
-        for index, future in futures:
-            outcome = future.result()
+        for index, outcome in zip(misses, self._outcomes([decks[index] for index in misses])):
             self.outcomes.append(outcome)
             self.stats.decks_run += 1
             self.stats.core_seconds += outcome.seconds
@@ -141,13 +166,24 @@ class Pool:
                     raise value
         return results
 
-    def close(self):
+    def _outcomes(self, decks):
+        try:
+            futures = [self._executor().submit(run_deck, self.models, self.osdi, self.run_root, deck) for deck in decks]
+            for future in futures:
+                yield future.result()
+        except BrokenProcessPool:
+            self.close()
+            raise PoolError(f"a simulation worker under {self.run_root} ended without a result (killed, out of memory"
+                            " or crashed). Check the last deck in its folder and run again") from None
+
+    def close(self, cancel=False):
         if self.owns_executor and self.executor is not None:
-            self.executor.shutdown()
+            self.executor.shutdown(wait=not cancel, cancel_futures=cancel)
             self.executor = None
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, value, trace):
+        # Drop the queued decks on an error or interrupt rather than run them all first
+        self.close(cancel=kind is not None)
