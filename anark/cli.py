@@ -114,9 +114,9 @@ def main(argv=None):
     except AnarkError as error:
         print(f"anark {args.command}: {one_line(error)}", file=sys.stderr)
     except OSError as error:
-        where = f" {error.filename}" if error.filename else ""
-        print(f"anark {args.command}:{where} {one_line(error.strerror or error)}: check the path and the space left"
-              " on its disk", file=sys.stderr)
+        where = f" {error.filename}:" if error.filename else ""
+        print(f"anark {args.command}:{where} {one_line(error.strerror or error)}. Check that the path can be written"
+              " and that its disk has space", file=sys.stderr)
     return 1
 
 
