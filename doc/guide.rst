@@ -2,9 +2,9 @@ User guide
 ==========
 
 Anark characterises an ASAP7 sequential cell from the kit's extracted netlist. You name the cell,
-and each stage writes its result under ``build/`` so that you can rerun any stage alone. Every
-number in the written Liberty comes from Anark's own ngspice runs on ``build/netlists/CELL.sp``,
-the netlist that signoff simulates too.
+as the kit spells it, and each stage writes its result under ``build/`` so that you can rerun any
+stage alone. Every number in the written Liberty comes from Anark's own ngspice runs on
+``build/netlists/CELL.sp``. Signoff writes its own netlist from the kit's ``.sp`` for its runs.
 
 Stages
 ------
@@ -137,13 +137,58 @@ works and the high end does not. A hold is searched with the clock loading the o
 trial in which the output keeps its value is run once at that limit and searched upward only where
 it fails there. Each trial starts from a state set by the discovered path and stops 300 ps after
 its last input edge. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
-uses 5, 20, 80, 200 and 320 ps on both axes, the request's grid with the midpoint of its last
-interval, because hold bends most there. The full profile uses the kit's constraint index.
+uses 5, 20, 80, 200 and 320 ps on both axes. The point at 200 ps is the midpoint of the last
+interval, because hold bends most there. The full profile uses the kit's constraint index. Limits
+are written to 0.01 ps, since the search resolves 0.2 ps.
 
 The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120),
 (140, 260) and (250, 250) ps and bisects each of them directly by the same criterion, from a 10 ps bracket
 around the table's value that widens as above where its ends agree. A difference over 3 ps
 fails the gate, which leaves the cell out of the library and fails ``make``.
+
+Liberty
+-------
+
+``anark liberty`` writes the cell from its discovery, not from the tables. It derives the cell's
+delay arcs and the checks that its storage asks for, and looks up each one's tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Written item
+     - Derived from discovery
+     - Table looked up by
+   * - delay and slew
+     - every arc, with its timing_type and timing_sense
+     - related pin, pin and output edge (``cell_rise`` and ``rise_transition`` for a rising output)
+   * - setup and hold
+     - every input but the clock and the asynchronous pins, against the capture edge (a latch's
+       closing edge)
+     - pin, related pin, timing_type and constraint edge
+   * - recovery, removal and min_pulse_width of an asynchronous pin
+     - every clear and preset pin, on its releasing edge and its active pulse
+     - the same
+   * - non_seq_setup and non_seq_hold
+     - each pair of clear and preset pins
+     - the same
+   * - min_pulse_width of the clock
+     - a latch's transparent pulse, both pulses otherwise
+     - the same
+
+A derived arc or check with no table is written as missing. The cell then carries
+``dont_use : true`` and one comment line per missing item, and the stage still exits 0, because
+the planted discovery faults rebuild the Liberty over the built tables and must build. A table
+that no derived arc asks for is not written, and a line names it. The timing stage itself refuses
+an ``arcs.json`` that differs from what discovery derives, or that holds a claim ngspice
+contradicted.
+
+Each input pin's ``max_transition`` is the largest input slew of any table measured for it, as the
+constrained or related pin. A pin with no such table was driven only by the 40 ps ramp of the
+capacitance run, and gets 40 ps. The library's ``default_max_transition`` is the largest of the
+cell's limits in a cell's own file, and the least of the cells' values in the merged library.
+
+A cell stays out of the library when a delay table still misses its bound after refinement, and
+the stage prints each miss. A constraint gate miss fails the gate stage, so make stops there.
 
 Planted faults
 --------------

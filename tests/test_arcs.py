@@ -1,5 +1,7 @@
 """Arcs from events, and the judgement of confirmation runs"""
 
+import copy
+
 import pytest
 
 from anark.arcs import ArcError, derive
@@ -120,3 +122,74 @@ def test_scan_flop_clock_arc_lists_each_side_state_once():
     discovery["events"] = events
     arc = derive(discovery)["arcs"][0]
     assert len(arc["side_events"]["fall"]) == 2 and len(arc["side_events"]["rise"]) == 2
+
+
+def test_record_that_differs_in_its_events_is_named():
+    print("arcs: an arcs.json record that differs from discovery in its path or side state is named")
+    from anark.arcs import arc_differences
+
+    derived = derive(flop_discovery())["arcs"]
+    edited = copy.deepcopy(derived)
+    edited[0]["events"]["rise"]["reach"].append({"CLK": 1, "D": 1})
+    assert arc_differences(derived, edited) == ["the record of CLK to QN differs from discovery in events, side_events"]
+    assert arc_differences(derived, []) == ["discovery derives CLK to QN, which the record lacks"]
+    stray = dict(derived[0], related_pin="D")
+    assert arc_differences(derived, derived + [stray]) == ["the record holds D to QN, which discovery does not derive"]
+    assert arc_differences(derived, ["garbled"])[0].startswith("an arc record is not whole")
+    assert arc_differences(derived, copy.deepcopy(derived)) == []
+
+
+@pytest.mark.parametrize("agrees,fails", [(True, False), (False, True), (None, True)])
+def test_timing_refuses_contradicted_claims(agrees, fails):
+    print(f"arcs: the timing stage {'refuses' if fails else 'takes'} arcs whose claim agrees={agrees}")
+    from anark.timing.stage import checked_arcs
+
+    discovery = flop_discovery()
+    recorded = {"arcs": derive(discovery)["arcs"], "confirmation": [{"claim": "CLK rise moves QN", "agrees": agrees}]}
+    if fails:
+        with pytest.raises(ArcError, match="contradicted 1 claims of arcs.json"):
+            checked_arcs(discovery, recorded)
+    else:
+        assert checked_arcs(discovery, recorded) == recorded["arcs"]
+    with pytest.raises(ArcError, match="no confirmation runs"):
+        checked_arcs(discovery, {"arcs": recorded["arcs"]})
+
+
+WORKING_SET = ["DFFHQNx2_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R",
+               "SDFHx1_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"]
+
+
+@pytest.fixture(scope="module")
+def kit_library():
+    from anark.formats import read_liberty
+    from anark.kit import kit
+
+    return read_liberty(kit().check().seq_liberty)
+
+
+def kit_checks(library, cell):
+    found = set()
+    for pin in library.subgroup("cell", cell).subgroups("pin"):
+        for timing in pin.subgroups("timing"):
+            kind = timing.attribute("timing_type", "combinational")
+            tables = tuple(sorted(group.kind for group in timing.groups if group.kind.endswith("_constraint")))
+            if tables:
+                found.add((pin.name, str(timing.attribute("related_pin")), kind, tables))
+    merged = {}
+    for pin, related, kind, tables in found:
+        merged.setdefault((pin, related, kind), set()).update(tables)
+    return {key + (tuple(sorted(tables)),) for key, tables in merged.items()}
+
+
+@pytest.mark.parametrize("cell", WORKING_SET)
+def test_checks_match_the_kits_kinds(tmp_path, kit_library, cell):
+    print(f"arcs: the checks derived for {cell} are the kit's, by pin, related pin, type and tables")
+    from anark.arcs.checks import checks
+    from anark.discover import discover
+    from anark.kit import kit
+    from anark.netlist import read_cell, write_simulated
+
+    netlist = write_simulated(kit().netlist, cell, tmp_path / f"{cell}.sp")
+    derived = {(item["pin"], item["related_pin"], item["timing_type"], tuple(sorted(item["tables"])))
+               for item in checks(discover(read_cell(netlist, cell)))}
+    assert derived == kit_checks(kit_library, cell)

@@ -32,9 +32,15 @@ number of ngspice worker processes (default: the core count).
 
 Anark needs the `signoff` command, which is installed on the machine and not part of this
 repository. `make check` ends with `signoff run signoff/anark.toml`, which judges the sample library
-that the run has just built against fresh ngspice runs of the same netlists. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list,
+that the run has just built against fresh ngspice runs of the kit's cells. Signoff writes its own
+netlist of each cell from the kit's `.sp`, so its runs do not depend on Anark's netlist code, and a
+fault in Anark's rewrite of the netlist shows as a disagreeing delay. Only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item stands on the pending list,
 `signoff/pending`, which CI prints; CI fails when an accuracy figure stands on that list.
+
+After each signoff run, make writes a comparison of the tables with the kit's and with signoff's own
+runs, one histogram per arc class, from signoff's report: `reports/kit-comparison.md` for the full
+library and `reports/kit-comparison.sample.md` for the sample.
 
 ## Stages
 
@@ -45,17 +51,30 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on
 | Arcs and confirmation | `anark.arcs` | `build/cells/CELL/arcs.json` |
 | Timing | `anark.timing` | `build/cells/CELL/tables.json` |
 | Constraints and their gate | `anark.timing` | `build/cells/CELL/constraints.PROFILE.json`, `gate.PROFILE.json` |
-| Kit comparison | `anark.arcs.compare` | `build/cells/CELL/findings.PROFILE.txt`, `reports/findings.txt` |
+| Kit comparison | `anark.arcs` | `build/cells/CELL/findings.PROFILE.txt` |
 | Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
+| Reports | `anark.reports` | `reports/findings.txt`, `bench.md`, `constraint-gate.md`, `kit-comparison.md` |
+
+Each stage is a function in its package's `stage` module, and `anark/cli.py` only reads the
+arguments and calls it. The stages share `anark.testbench` (the bench, input waveforms and the
+driving of a discovered event), `anark.formats` (Liberty and LEF) and `anark.spice`, and no
+package imports one above it in this table. `--build DIR` puts the build folder elsewhere.
 
 All simulation goes through `anark.spice`: the libngspice session, the deck templates in
 `anark/spice/decks/`, the result cache (`build/cache/CELL.CORNER.sqlite`) and the worker pool (one
-folder a worker under `build/run/`).
+folder a worker under `build/run/`). A deck's cache key covers the content of every file it
+includes, not the file's path, so a build folder copied elsewhere keeps its hits. Each cached row
+carries a digest of its content, and a row that no longer matches is dropped and simulated again.
+
+Every stage output, Liberty file and report is written to a scratch file in the same folder and
+then renamed, so an interrupted stage leaves the old file or none. An error that ends a stage is
+printed as one line that names the file or variable at fault, and the command exits 1. Worker
+processes end with the process that started them.
 
 The simulated netlist `build/netlists/CELL.sp` is the kit's subcircuit with three edits. Device
 names gain an N prefix because ngspice places OSDI devices only under that letter, W is dropped
 because BSIM-CMG sizes by nfin, and resistors under 0.05 ohm are raised to 0.05 ohm because
-micro-ohm values stall ngspice's step control. Signoff simulates the same file.
+micro-ohm values stall ngspice's step control. The cell name must be spelt as the kit spells it.
 
 The method, the constraint criteria and the planted faults are described in `doc/guide.rst`, and
 the design review with the test or run that covers each finding in `doc/design_review.rst`.
