@@ -41,10 +41,6 @@ class Kit:
         return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{self.flavour}.sp"
 
     @property
-    def schematic(self):
-        return self.pdk_root / "asap7" / "netlist" / f"asap7sc7p5t_28_{self.flavour}.cdl"
-
-    @property
     def models(self):
         return self.pdk_root / "asap7" / "models" / "ngspice" / self.corner.models
 

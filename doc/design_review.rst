@@ -1,18 +1,22 @@
 Design review
 =============
 
-Three reviewers who took no part in the plan received the request and the plan, and each hunted one
-kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R12.
-A second review of the plan, by reading alone, gave the cases C1 to C5. A third reviewer received
-the requests for constraints and for the whole working set, with the changes that the team made
-to the plan while building them (hold judged from both stored values, narrow search brackets,
-the slowest side state, capacitance states, the clock gate's test pin), and broke them with
-simulations on the built netlists. Those findings are D1 to D7. Their figures come from the reviewer's
-ngspice runs of 2026-12-19 on the sample build of that day, which still had the four-point
-constraint grid, and D3's 20.4 ps from the team's signoff run of 2026-12-19 on the first constraint tables,
-whose holds were judged by the glitch rule alone. The table keeps each finding with
-its fix and the test or run that covers it. Where the part is not built yet, the
-covering test is named as pending, with its row in ``signoff/pending``.
+Three reviewers who took no part in the design received the specification and the architecture,
+and each hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their
+findings are R1 to R12. A second review of the architecture, by reading alone, gave the cases C1 to
+C5. A third reviewer received the work items for constraints and for the whole working set, with the
+changes that the team made to the design while building them (hold judged from both stored values,
+narrow search brackets, the slowest side state, capacitance states, the clock gate's test pin), and
+broke them with simulations on the built netlists. Those findings are D1 to D7. Their figures come
+from the reviewer's ngspice runs of 2026-12-19 on the sample build of that day, which still had a
+constraint grid of four points, and D3's 20.4 ps from the team's signoff run of 2026-12-19 on the
+first constraint tables, whose holds were judged by the glitch rule alone. A fourth reviewer received
+the work item of review repairs (safe stage outputs, one-line errors, signoff on the kit's own
+netlist, dont_use and max_transition in the Liberty, one package a stage, the kit comparison report)
+with the team's plan for it, and broke that plan by reading the code, signoff's help and a copy of the
+sample library, with short runs of OpenSTA, Yosys and SQLite. Those findings are E1 to E18. The
+table keeps each finding with its fix and the test or run that covers it. Where the part is not
+built yet, the covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +31,7 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - CI characterising DFFHQNx2 and DHLx1 on the kit's 7 by 7 constraint grids with 12-step
        bisection needs about 5,600 decks, about 140 minutes on two cores.
      - high
-     - Sample profile with a 4 by 4 constraint grid, searches started from the neighbouring point,
+     - Sample profile with a 5 by 5 constraint grid (5, 20, 80, 200 and 320 ps), searches started from the neighbouring point,
        short trials from a set state, and ``make bench``.
      - ``make bench`` and ``reports/bench.md``; ``tests/test_constraint.py`` (step count)
    * - R2
@@ -37,7 +41,7 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - Constraints judged by intended outcome: arrival for a change, final value and a 10% glitch
        bound for a hold. A hold is the larger of the limits from both stored values, one where
        the output keeps its value and one where it takes the loaded value and must then stay.
-     - ``tests/test_constraint.py`` (limits just past 10%), ``tests/test_hold_point.py``; the
+     - ``tests/test_constraint.py`` (limits just past 10%), ``tests/test_constraint_points.py``; the
        latch's criterion is pending (``build:constraints``)
    * - R3
      - A bracket that passes or fails at both ends returns its end with no error.
@@ -132,7 +136,7 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - Each such figure is compared at one point with a hand calculation or a second simulation.
        The load's charge is subtracted only where the output rises.
      - ``tests/test_capacitance.py`` (capacitance against a hand calculation),
-       ``tests/test_hold_point.py`` (a hold limit against a separate deck 1 ps either side); signoff
+       ``tests/test_constraint_points.py`` (setup, hold and pulse width against separate decks 1 ps either side); signoff
        re-simulates pulse width; power is pending (``build:power``)
    * - D1
      - Hold is convex in slew, so the sample's 80 to 320 ps interval understated DFFLQNx1's
@@ -159,7 +163,7 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - Kept. With the glitch rule alone, signoff's re-simulation found DFFHQNx2's hold_rising fall
        with CLK at 80 ps and D at 5 ps still failing 2 ps above the table (20.4 ps) from the state where the clock loads
        the other value. A hold must hold in both states, and the rule for a changing output is the
-       request's 10% arrival rule, measured from the clock edge as C1 asks.
+       specification's 10% arrival rule, measured from the clock edge as C1 asks.
      - signoff's arcs check in ``.ci/run``
    * - D4
      - Pin capacitance measured only where the pin moves no output understated DHLx1's D by 9%
@@ -188,3 +192,114 @@ covering test is named as pending, with its row in ``signoff/pending``.
      - The split by ``when`` is not built. The asynchronous arcs where the kit shows the spread are
        not written yet.
      - pending (``build:when-arcs``)
+   * - E1
+     - The project's copy of the locked limits still held the median against the kit to 25%, so
+       signoff's lock check would fail every run.
+     - high
+     - The locked ``anark.limits.toml`` is copied over the project's, which holds the median to 10%.
+     - signoff's lock check in ``.ci/run``
+   * - E2
+     - Both signoff configurations pointed signoff at Anark's own netlist, so a fault in Anark's
+       rewrite of the kit's netlist could never show.
+     - high
+     - The ``netlist`` key is removed, and signoff writes its own netlist from the kit's ``.sp``.
+     - ``tests/test_signoff_config.py``
+   * - E3
+     - The plan left out the weak tests, the stale document references and the surviving mutants.
+     - medium
+     - Each is mended with its own test, or listed as ``mutant:FILE:LINE`` in ``signoff/pending``.
+     - ``tests/test_spice.py``, ``tests/test_capacitance.py``, ``tests/test_liberty.py``,
+       ``tests/test_compare.py``, ``tests/test_discover.py``, ``tests/test_delay.py``
+   * - E4
+     - The committed sample library lacks ``dont_use`` and ``max_transition``, so signoff's rebuilt
+       check fails on the new writer's output.
+     - low
+     - The sample and full libraries are rebuilt and committed from named runs.
+     - signoff's rebuilt check in ``.ci/run``
+   * - E5
+     - The comment naming a cell's missing checks was lost in the merge, because the Liberty reader
+       dropped every comment.
+     - high
+     - The reader keeps each comment with the innermost group that holds it, and the writer writes
+       it back.
+     - ``tests/test_liberty_stage.py`` (the latch's comment in the merged library)
+   * - E6
+     - ``default_max_transition`` of each cell's file was dropped by the merge, or would have made
+       the merge refuse unequal headers.
+     - medium
+     - The merge writes the least of the cells' values.
+     - ``tests/test_liberty_stage.py`` (both orders of two unequal cells)
+   * - E7
+     - A pin with no written table (D of DFFLQNx1 under the polarity fault, ENA and SE of ICGx2)
+       gave no slew, so ``max()`` of nothing would crash the fault's build.
+     - high
+     - Slews come from every measured table of the pin, written or not, and a pin with none gets
+       the 40 ps ramp of its capacitance run.
+     - ``tests/test_liberty_stage.py`` (pin measured for capacitance alone); signoff's faults check
+   * - E8
+     - Comparing arcs by pins, type, sense and edges passed an ``arcs.json`` whose reach path or
+       side states had been edited, which changes what is simulated.
+     - medium
+     - The timing stage compares every field of each arc record with what discovery derives.
+     - ``tests/test_arcs.py`` (edited reach path)
+   * - E9
+     - ``anark arcs`` writes ``arcs.json`` and then exits 1 on a contradicted claim, and make took
+       the file as up to date on the next run.
+     - medium
+     - The Makefile deletes the target of a failed recipe, and the timing stage refuses an
+       ``arcs.json`` that holds a contradicted claim.
+     - ``tests/test_arcs.py`` (contradicted and missing confirmation)
+   * - E10
+     - A digest checked after parsing would let a damaged measure or vector raise before the row
+       is dropped.
+     - medium
+     - The digest covers the raw stored columns and is checked before they are parsed.
+     - ``tests/test_cache.py`` (one edit per column)
+   * - E11
+     - A full or read-only disk and a locked file are SQLite errors too, for which "delete the
+       cache" is the wrong advice.
+     - medium
+     - A damaged file is named with the advice to delete it, and other SQLite errors with the
+       advice to check that the folder can be written and has space.
+     - ``tests/test_cache.py``, ``tests/test_cli.py`` (torn cache)
+   * - E12
+     - The simulated netlist and the findings files were written in place.
+     - medium
+     - Every stage output, Liberty file and report goes through one write to a scratch file and a
+       rename.
+     - ``tests/test_files.py``
+   * - E13
+     - A percentage error against a kit constraint of exactly 0 ps is meaningless, and fixed bins
+       drop what falls outside them.
+     - medium
+     - The kit comparison gives constraints in ps, delays and slews in percent, with an underflow
+       and an overflow bin, and counts rows that carry no value.
+     - ``tests/test_kit_comparison.py``
+   * - E14
+     - The sample's and the full library's signoff runs share one output folder, so one report
+       file would be overwritten by the other run.
+     - low
+     - Each make target writes its report right after its own run, to its own file.
+     - ``make signoff`` and ``make signoff-full``
+   * - E15
+     - A rule of "data, scan and enable pins" misses the clock gate's test pin SE.
+     - low
+     - Setup and hold are derived for every input but the clock and the asynchronous pins.
+     - ``tests/test_arcs.py`` (derived checks equal the kit's kinds on all six cells)
+   * - E16
+     - A death signal set up inside each deck's run would act in executors that the tests inject.
+     - low
+     - The signal is armed by the initializer of the executor that the pool itself creates.
+     - ``tests/test_pool.py``
+   * - E17
+     - The layering left ``errors``, ``csm`` and ``mc`` without a rank.
+     - low
+     - ``errors`` is the lowest layer, ``csm`` and ``mc`` stand between timing and Liberty, and a
+       package with no rank fails the test.
+     - ``tests/test_layers.py``
+   * - E18
+     - The plan said a constraint gate miss leaves the cell out, while the gate stage fails and make
+       stops before the merge.
+     - low
+     - The guide states that a gate miss stops make, and that a delay table miss leaves the cell out.
+     - ``doc/guide.rst``

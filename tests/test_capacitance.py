@@ -2,6 +2,7 @@
 
 import pytest
 
+from anark.arcs import ArcError
 from anark.kit import kit as open_kit
 from anark.netlist import Cell
 from anark.spice import Pool
@@ -40,11 +41,17 @@ def test_capacitor_against_hand_calculation(tmp_path):
         assert found[name] == pytest.approx(1.0, rel=0.02), name
 
 
-def test_capacitance_needs_both_edges():
-    print("capacitance: one edge alone is refused")
+@pytest.mark.parametrize("marks,measured", [
+    ({"q0": "rise"}, r"\['rise'\]"),
+    ({"q0": "fall", "q1": "fall"}, r"\['fall', 'fall'\]"),
+    ({}, r"\[\]"),
+])
+def test_capacitance_needs_both_edges(marks, measured):
+    print(f"capacitance: edges {sorted(marks.values())} alone are refused")
     bench = Bench(Cell("X", ["VSS", "VDD", "A"]), "none.sp", open_kit().corner, Thresholds())
-    with pytest.raises(Exception):
-        read_capacitance(bench, {"q0": "rise"}, {"q0": -0.7e-15})
+    charges = dict.fromkeys(marks, -0.7e-15)
+    with pytest.raises(ArcError, match=f"^X: capacitance needs both edges, measured {measured}$"):
+        read_capacitance(bench, marks, charges)
 
 
 def test_larger_state_is_kept_in_both_orders():

@@ -188,10 +188,43 @@ def test_kit_model_steps(cases):
         model.apply(inputs, state, {"CLK": 1})
 
 
+def test_possible_clock_edge_merges_held_and_captured(cases):
+    print("compare: a clock moving from 0 to X may load, so held and captured values merge")
+    model = KitModel(kit_cell(cases, "FLOP_QUOTE"))
+    inputs, state = model.power_up()
+    for vector in ({"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}, {"CLK": 0, "D": 1}):
+        inputs, state = model.apply(inputs, state, vector)
+    assert state == {"IQ": 1, "IQN": 0}
+
+    # Capture the value that D had before the clock moved
+    _, agreed = model.apply(inputs, state, {"CLK": X, "D": 1})
+    assert agreed == {"IQ": 1, "IQN": 0}
+    inputs, state = model.apply(inputs, state, {"CLK": 0, "D": 0})
+    assert state == {"IQ": 1, "IQN": 0}
+    _, unsure = model.apply(inputs, state, {"CLK": X, "D": 0})
+    assert unsure == {"IQ": X, "IQN": X}
+
+
 def test_asynchronous_flop_named_as_in_kit_matches(cases):
     discovery = asynchronous_flop("ASR_KIT")
     print(f"compare: kit naming of clear and preset on IQN, {len(discovery['events'])} events")
     assert compare_behaviour(discovery, cases) == []
+
+
+def test_unknown_clear_preset_letters_leave_levels_to_events(cases):
+    print("compare: clear_preset_var X on both variables leaves the levels with RN and SN low to the events")
+    discovery = asynchronous_flop("ASR_KIT")
+    unknown = {**discovery["storage"], "clear_preset_var1": "X", "clear_preset_var2": "X"}
+    assert compare_behaviour({**discovery, "storage": unknown}, cases) == []
+
+
+def test_clear_preset_letters_against_events_fail(cases):
+    print("compare: clear_preset_var letters that contradict the recorded events fail")
+    discovery = asynchronous_flop("ASR_KIT")
+    flipped = {**discovery["storage"], "clear_preset_var1": "L", "clear_preset_var2": "H"}
+    with pytest.raises(CompareError, match="SN rise from CLK=0 D=0 RN=0 SN=0 records QN rise, "
+                                           "but the discovered function gives 1 before it"):
+        compare_behaviour({**discovery, "storage": flipped}, cases)
 
 
 def test_swapped_clear_and_preset_give_findings(cases):

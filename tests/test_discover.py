@@ -488,6 +488,22 @@ def test_storage_without_clock_refused():
         discover(case("sr_latch.cdl", "SR_CASE"))
 
 
+@pytest.mark.parametrize("label,stage,named", [
+    ("a NAND of both loops", [("n", "MO0", "QN", "s2", "on"), ("n", "MO1", "on", "m2", "VSS"),
+                              ("p", "MO2", "QN", "s2", "VDD"), ("p", "MO3", "QN", "m2", "VDD")], "m2, s2"),
+    ("an inverter tied to VSS", [("n", "MO0", "QN", "VSS", "VSS"), ("p", "MO2", "QN", "VSS", "VDD")],
+     "its gates"),
+])
+def test_output_without_single_driving_net_refused(label, stage, named):
+    print(f"discovery: output QN driven by {label}")
+    cell = case(*FLOPS["rise"])
+    makers = {"n": nmos, "p": pmos}
+    devices = [device for device in cell.devices if not device.name.startswith("MO")]
+    devices += [makers[kind](*terminals) for kind, *terminals in stage]
+    with pytest.raises(DiscoveryError, match=f"output QN has no single driving net among {named}$"):
+        discover(replace(cell, devices=devices))
+
+
 def test_ring_hits_settle_limit():
     print("discovery: ring that never settles")
     with pytest.raises(SettleError, match="still changing: a, a1, b, c"):

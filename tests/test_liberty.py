@@ -1,6 +1,8 @@
 """Liberty reader, writer and LEF area"""
 
 import copy
+import re
+import shutil
 import time
 from pathlib import Path
 
@@ -203,11 +205,51 @@ def test_digits_survive(tmp_path, kit_header):
     assert read["values"][0][0] == pytest.approx(100 / 3, rel=1e-9)
 
 
+def tool_script(folder, name, body):
+    path = folder / name
+    path.write_text(f"#!/bin/bash\n{body}\n")
+    path.chmod(0o755)
+    return str(path)
+
+
 def test_tools_read_written_library(tmp_path, kit_library, kit_header):
-    print("liberty: OpenSTA and Yosys read the written library")
+    print("liberty: OpenSTA and Yosys read the written library and count its one cell")
     cell = made_up_flop(FLOP, cell_pg_pins(kit_library, FLOP))
     path = write_cell_library(tmp_path / f"{FLOP}.lib", kit_header, cell, "anark_test", "tools")
-    check_with_tools(path)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+
+    # Log each tool's command line and output, and run the installed tool
+    log = tmp_path / "tools.log"
+    recorded = {}
+    for name in ("sta", "yosys"):
+        real = shutil.which(name)
+        assert real, f"{name} is not installed"
+        recorded[name] = tool_script(tools, name, f'set -o pipefail\necho "ran {name} $*" >> {log}\n'
+                                                  f'{real} "$@" 2>&1 | tee -a {log}')
+    check_with_tools(path, **recorded)
+    text = log.read_text()
+    ran = [line for line in text.splitlines() if line.startswith("ran ")]
+    print(f"liberty: {ran}")
+    assert len(ran) == 2
+    assert ran[0].startswith("ran sta -no_init -exit ") and ran[0].endswith("read.tcl")
+    assert ran[1] == f'ran yosys -p read_liberty -lib "{path.resolve()}"'
+    assert "anark cells 1" in text.splitlines()
+    assert "Imported 1 cell types" in text
+
+    # Refuse a tool that counts one cell too few or too many, or none at all
+    for tool, output, seen in (
+        ("OpenSTA", "anark cells 0", "'anark cells 0'"),
+        ("OpenSTA", "anark cells 2", "'anark cells 2'"),
+        ("OpenSTA", "", "'no cell count'"),
+        ("Yosys", "Imported 2 cell types", "'Imported 2 cell types'"),
+        ("Yosys", "", "'no cell count'"),
+    ):
+        print(f"liberty: {tool} printing {output!r} fails")
+        name = "sta" if tool == "OpenSTA" else "yosys"
+        stub = tool_script(tools, f"stub_{name}", f'echo "{output}"')
+        with pytest.raises(LibertyError, match=re.escape(f"{tool} reading {path.resolve()}: {seen}, expected 1 cells")):
+            check_with_tools(path, **{**recorded, name: stub})
 
 
 def test_tools_report_warnings(tmp_path, kit_library, kit_header):
