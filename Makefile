@@ -79,11 +79,14 @@ confirm: venv
 test: venv
 	$(PY) -m pytest -q -s tests
 
+# each sign-off run is followed by its histograms against the kit, before another run empties signoff's folder
 signoff: sample
 	$(SIGNOFF) run signoff/anark.toml
+	$(ANARK) kit-comparison --out reports/kit-comparison.sample.md
 
 signoff-full: lib
 	$(SIGNOFF) run signoff/anark.full.toml
+	$(ANARK) kit-comparison --out reports/kit-comparison.md
 
 stats: sample
 	$(ANARK) stats $(SAMPLE)

@@ -55,6 +55,10 @@ def parser():
     gate_report.add_argument("--profile", default="sample", choices=PROFILES)
     gate_report.add_argument("--out", default="reports/constraint-gate.md")
     gate_report.add_argument("--run", default="", help="a sentence naming the build that the gate ran in")
+    comparison = commands.add_parser("kit-comparison")
+    comparison.add_argument("--folder", default="build/signoff/anark", help="signoff's output folder of the run")
+    comparison.add_argument("--out", default="reports/kit-comparison.md")
+    comparison.add_argument("--run", default="", help="a sentence naming the signoff run")
     return top
 
 
@@ -64,6 +68,7 @@ def dispatch(args, kit, build):
     from anark.liberty.stage import run_liberty, run_merge
     from anark.netlist.stage import run_netlist
     from anark.reports.counts import bench_report, findings_report, gate_report, stats_report
+    from anark.reports.kit_comparison import kit_comparison_report
     from anark.timing.stage import run_constraints, run_gate, run_timing
 
     command = args.command
@@ -95,6 +100,8 @@ def dispatch(args, kit, build):
         return gate_report(build, args.cells, args.profile, args.out, args.run)
     if command == "bench":
         return bench_report(kit, build, args.cells, args.profile, args.out, args.workers, args.run)
+    if command == "kit-comparison":
+        return kit_comparison_report(Path(args.folder), args.out, args.run)
     raise AnarkError(f"unknown command {command}")
 
 
