@@ -205,7 +205,8 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - The ``netlist`` key is removed, and signoff writes its own netlist from the kit's ``.sp``.
      - ``tests/test_signoff_config.py``
    * - E3
-     - The plan left out the weak tests, the stale document references and the surviving mutants.
+     - The team's plan for the repairs left out the weak tests, the stale document references and
+       the surviving mutants.
      - medium
      - Each is mended with its own test, or listed as ``mutant:FILE:LINE`` in ``signoff/pending``.
      - ``tests/test_spice.py``, ``tests/test_capacitance.py``, ``tests/test_liberty.py``,
@@ -298,7 +299,7 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
        package with no rank fails the test.
      - ``tests/test_layers.py``
    * - E18
-     - The plan said a constraint gate miss leaves the cell out, while the gate stage fails and make
+     - The team's plan said a constraint gate miss leaves the cell out, while the gate stage fails and make
        stops before the merge.
      - low
      - The guide states that a gate miss stops make, and that a delay table miss leaves the cell out.

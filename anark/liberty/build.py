@@ -142,7 +142,7 @@ def cell_record(kit, discovery, tables, constraints=(), library=None, capacitanc
     elif group in ("latch", "clock_gate"):
         record["latch"] = {key: storage[key] for key in LATCH_KEYS if storage.get(key)}
     else:
-        raise ValueError(f"{name}: no Liberty group for storage {group!r}")
+        raise LibertyError(f"{name}: no Liberty group for storage {group!r}")
     if group == "clock_gate":
         record["clock_gating_integrated_cell"] = storage["clock_gating_integrated_cell"]
     for pin in pins:
