@@ -407,3 +407,19 @@ def test_lef_missing_macro_and_file(tmp_path):
     broken.write_text("MACRO CELLA\n  CLASS CORE ;\nEND CELLA\n")
     with pytest.raises(LefError, match="no SIZE"):
         cell_area("CELLA", broken)
+
+
+def test_comments_stay_with_their_groups():
+    print("liberty: each comment stays with the innermost group that holds it, equal texts in two cells too")
+    library = parse_liberty(
+        "/* before */\n"
+        "library (x) {\n"
+        "  /* library note */\n"
+        "  cell (a) { /* same */ area : 1; }  cell (b) { /* same */ area : 2;\n"
+        "    pin (Y) { /* in   Y\n  over two lines */ direction : output; }\n"
+        "  }\n"
+        "}\n"
+    )
+    assert library.comments == ["library note"]
+    assert [(cell.name, cell.comments) for cell in library.subgroups("cell")] == [("a", ["same"]), ("b", ["same"])]
+    assert library.subgroup("cell", "b").subgroup("pin", "Y").comments == ["in Y over two lines"]

@@ -37,7 +37,7 @@ class Group:
     attributes: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     line: int = 0
-    end_line: int = 0
+    span: tuple = (0, 0)
     comments: list = field(default_factory=list)
 
     @property
@@ -133,7 +133,7 @@ class _Builder(Transformer):
 
     def group(self, children):
         name, arguments, *body, close = children
-        group = Group(str(name), arguments or [], line=name.line, end_line=close.line)
+        group = Group(str(name), arguments or [], line=name.line, span=(name.start_pos, close.end_pos))
         for item in body:
             if isinstance(item, Group):
                 group.groups.append(item)
@@ -161,10 +161,11 @@ def _parser():
 def _attach_comments(group, comments):
     """Give each comment to the innermost group that holds its line."""
     for child in group.groups:
-        inside = [token for token in comments if child.line <= token.line <= child.end_line]
+        start, end = child.span
+        inside = [token for token in comments if start <= token.start_pos < end]
         if inside:
             _attach_comments(child, inside)
-            comments = [token for token in comments if token not in inside]
+            comments = [token for token in comments if not start <= token.start_pos < end]
     group.comments.extend(" ".join(str(token)[2:-2].split()) for token in comments)
 
 
@@ -199,7 +200,8 @@ def parse_liberty(text, source="<text>"):
     if len(libraries) != 1:
         raise LibertyError(f"{source}: {len(libraries)} library groups, expected one")
     library = libraries[0]
-    _attach_comments(library, [token for token in _COMMENTS if library.line <= token.line <= library.end_line])
+    start, end = library.span
+    _attach_comments(library, [token for token in _COMMENTS if start <= token.start_pos < end])
     _COMMENTS.clear()
     return library
 
