@@ -10,7 +10,7 @@ SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
 FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
-.PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm
+.PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm survey survey-r
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -100,10 +100,18 @@ build/cells/%/findings.full.txt: build/lib/full/cells/%.lib
 findings: $(foreach cell,$(FULL),build/cells/$(cell)/findings.full.txt)
 	$(ANARK) findings --profile full $(FULL)
 
+# discovery survey of every sequential kit cell, with no ngspice
+survey: venv
+	$(ANARK) survey --flavours R L SL --out reports/survey.md \
+	    --run "make survey at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)"
+
+survey-r: venv
+	$(ANARK) survey --flavours R --out build/survey.R.md --run "make check, R flavour"
+
 pending: venv
 	$(PY) -m anark.pending signoff/pending
 
-check: test sample signoff stats pending
+check: test survey-r sample signoff stats pending
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from pathlib import Path
 from anark import __version__
 from anark.errors import AnarkError
 from anark.files import Build
-from anark.kit import KitError, kit as open_kit
+from anark.kit import KitError, cells_flavour, kit as open_kit
 
 PROFILES = ("sample", "full")
 
@@ -16,7 +16,6 @@ def parser():
     top = argparse.ArgumentParser(prog="anark", description="Characterise ASAP7 sequential cells")
     top.add_argument("--version", action="version", version=__version__)
     top.add_argument("--kit", default="asap7")
-    top.add_argument("--flavour", default="R")
     top.add_argument("--corner", default="tt")
     top.add_argument("--build", default="build", help="the build folder")
     commands = top.add_subparsers(dest="command", required=True)
@@ -55,6 +54,11 @@ def parser():
     gate_report.add_argument("--profile", default="sample", choices=PROFILES)
     gate_report.add_argument("--out", default="reports/constraint-gate.md")
     gate_report.add_argument("--run", default="", help="a sentence naming the build that the gate ran in")
+    survey = commands.add_parser("survey")
+    survey.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    survey.add_argument("--out", default="reports/survey.md")
+    survey.add_argument("--pending", default="signoff/pending")
+    survey.add_argument("--run", default="", help="a sentence naming the commit that the survey ran on")
     comparison = commands.add_parser("kit-comparison")
     comparison.add_argument("--folder", default="build/signoff/anark", help="signoff's output folder of the run")
     comparison.add_argument("--out", default="reports/kit-comparison.md")
@@ -69,6 +73,7 @@ def dispatch(args, kit, build):
     from anark.netlist.stage import run_netlist
     from anark.reports.counts import bench_report, findings_report, gate_report, stats_report
     from anark.reports.kit_comparison import kit_comparison_report
+    from anark.reports.survey import run_survey
     from anark.timing.stage import run_constraints, run_gate, run_timing
 
     command = args.command
@@ -100,6 +105,8 @@ def dispatch(args, kit, build):
         return gate_report(build, args.cells, args.profile, args.out, args.run)
     if command == "bench":
         return bench_report(kit, build, args.cells, args.profile, args.out, args.workers, args.run)
+    if command == "survey":
+        return run_survey(Path(build.root) / "survey", args.flavours, args.out, args.run, args.pending, args.corner)
     if command == "kit-comparison":
         return kit_comparison_report(Path(args.folder), args.out, args.run)
     raise AnarkError(f"unknown command {command}")
@@ -111,8 +118,10 @@ def one_line(text):
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    # Open the kit of the named cells' flavour
+    named = [args.cell] if getattr(args, "cell", None) else list(getattr(args, "cells", None) or [])
     try:
-        kit = open_kit(args.kit, args.flavour, args.corner).check()
+        kit = open_kit(args.kit, cells_flavour(named) or "R", args.corner).check()
     except KitError as error:
         print(f"anark: {one_line(error)}", file=sys.stderr)
         return 2

@@ -1,6 +1,7 @@
 """Kit paths and corners"""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,7 +26,8 @@ CORNERS = {
     "tt": Corner("tt", "tt", 0.7, 25.0, "7nm_TT.pm", "TT"),
 }
 
-FLAVOURS = {"R": "RVT"}
+FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+SUFFIX = re.compile(r"_(R|L|SL)$", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,10 @@ class Kit:
     corner: Corner
     pdk_root: Path
     flow_home: Path
+
+    @property
+    def threshold(self):
+        return FLAVOURS[self.flavour]
 
     @property
     def netlist(self):
@@ -50,8 +56,7 @@ class Kit:
 
     @property
     def seq_liberty(self):
-        vt = FLAVOURS[self.flavour]
-        name = f"asap7sc7p5t_SEQ_{vt}_{self.corner.liberty_tag}_nldm_220123.lib"
+        name = f"asap7sc7p5t_SEQ_{self.threshold}_{self.corner.liberty_tag}_nldm_220123.lib"
         return self.flow_home / "platforms" / "asap7" / "lib" / "NLDM" / name
 
     def check(self):
@@ -71,3 +76,20 @@ def kit(name="asap7", flavour="R", corner="tt"):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     return Kit(name, flavour, CORNERS[corner], pdk_root, flow_home)
+
+
+def flavour_of(cell):
+    """The flavour that a kit cell's name ends in: R, L or SL."""
+    found = SUFFIX.search(cell)
+    if not found:
+        raise KitError(f"{cell} ends in none of the flavour suffixes _R, _L and _SL")
+    return found[1].upper()
+
+
+def cells_flavour(cells):
+    flavours = {cell: flavour_of(cell) for cell in cells}
+    found = sorted(set(flavours.values()))
+    if len(found) > 1:
+        named = ", ".join(f"{cell} ({flavour})" for cell, flavour in flavours.items())
+        raise KitError(f"the cells are of more than one flavour: {named}")
+    return found[0] if found else None

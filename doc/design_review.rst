@@ -14,8 +14,13 @@ first constraint tables, whose holds were judged by the glitch rule alone. A fou
 the work item of review repairs (safe stage outputs, one-line errors, signoff on the kit's own
 netlist, dont_use and max_transition in the Liberty, one package a stage, the kit comparison report)
 with the team's plan for it, and broke that plan by reading the code, signoff's help and a copy of the
-sample library, with short runs of OpenSTA, Yosys and SQLite. Those findings are E1 to E18. The
-table keeps each finding with its fix and the test or run that covers it. Where the part is not
+sample library, with short runs of OpenSTA, Yosys and SQLite. Those findings are E1 to E18. A fifth
+reviewer received the work item of the discovery survey (every sequential kit cell in three
+flavours, loops that hold no state, enable muxes and pass-gate inputs) with the team's plan, and
+broke it with netlists of its own, switch-level runs of the plan's rules on all 99 kit cells, short
+ngspice transients of three of its cells, and edited discovery records fed to the survey's
+comparison. Those findings are F1 to F6. The table keeps each finding with its fix and the test or
+run that covers it. Where the part is not
 built yet, the covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
@@ -304,3 +309,51 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - low
      - The guide states that a gate miss stops make, and that a delay table miss leaves the cell out.
      - ``doc/guide.rst``
+   * - F1
+     - A rule that makes a port an output when a same-type path reaches its supply through nets on no
+       gate reads D as an output where a two-gate enable mux feeds the master pass gate directly
+       (D to the E pass gate to the mux node to the stored-value pass gate to an inverter), and
+       likewise in a flip-flop with a synchronous reset.
+     - high
+     - The path search carries the level each gate needs, follows inverters back to their inputs, and
+       drops a path that needs one net at both levels.
+     - ``tests/test_discover.py`` (pass-gate inputs of four cells, the stacked output, a path that
+       never conducts); ``tests/test_case_cells.py`` (both cells in ngspice)
+   * - F2
+     - With clear and preset swapped in DFFASRHQNx1's discovery, the survey found no miss: the
+       replay skipped every state with one asynchronous pin active, and the pin comparison read only
+       active levels.
+     - high
+     - The replay takes IQ from the active pin's role (0 under a clear, 1 under a preset).
+     - ``tests/test_survey.py::test_swapped_clear_and_preset_miss``; ``tests/test_compare.py``
+   * - F3
+     - One pending row a cell covers every later miss of that cell, and never goes stale while any
+       miss remains.
+     - medium
+     - Rows are keyed ``discovery:CELL:KIND``, and the survey fails on a miss whose kind has no row
+       and on a row whose kind no longer misses.
+     - ``tests/test_survey.py::test_pending_rows_by_kind``
+   * - F4
+     - Dropping every SE event of SDFHx1, every ENA event of ICGx1 or every D event of DFFHQNx1 from
+       the discovery record left the survey with no miss, because the replay checks only the events
+       that the record holds.
+     - medium
+     - The survey checks that every vector, with each stored value it allows, has an event for every
+       pin, apart from moves into a clear and preset fight.
+     - ``tests/test_survey.py::test_dropped_events_miss``
+   * - F5
+     - A latch whose output reads the tie-high of a diode-clamped pair, like those of the ICG*DC
+       cells, is refused, although the pair has one stable state and ngspice holds it there.
+     - medium
+     - A loop that nothing outside it drives has its stable states listed; with exactly one, its
+       nets are held there from power-up and the loop is set aside as a constant.
+     - ``tests/test_discover.py::test_loops_set_aside``, ``test_stable_states_of_a_closed_ring``;
+       ``tests/test_case_cells.py`` (DLT_TIE in ngspice)
+   * - F6
+     - A latch behind an enable mux is refused, since E changes the stored value while the latch is
+       open, and a scan flip-flop with an enable gets no scan roles.
+     - low
+     - The latch stays refused and is a listed miss (it would need ``enable : "CLK&E"``); the scan
+       finder reads IQ as a free column and names no scan pins there.
+     - ``tests/test_discover.py::test_latch_with_enable`` (expected to fail),
+       ``test_scan_mux_with_the_stored_value``

@@ -16,7 +16,7 @@ Stages
      - Reads
      - Writes
    * - ``anark netlist CELL``
-     - the kit's ``asap7sc7p5t_28_R.sp``
+     - the kit's ``asap7sc7p5t_28_F.sp`` of the cell's flavour F
      - ``build/netlists/CELL.sp``
    * - ``anark discover CELL``
      - the simulated netlist
@@ -39,6 +39,11 @@ Stages
 
 ``make sample`` and ``make lib`` run the stages of every cell of the profile and merge the cells
 into ``build/lib/P/asap7sc7p5t_anark_SEQ_RVT_TT.lib``.
+
+The flavour is read from the end of the cell name: ``_R`` for RVT, ``_L`` for LVT and ``_SL`` for
+SLVT. Each stage reads that flavour's netlist, SEQ Liberty and LEF, and a command that names cells
+of two flavours is refused. The written libraries hold R cells only, since L and SL are not
+characterised yet.
 
 Discovery and confirmation
 --------------------------
@@ -76,11 +81,75 @@ The enable and test inputs of a clock gate enter its latch as an OR, so behaviou
 them apart. There the input named SE, the library's scan-enable name, is taken as the test pin,
 and without such a pin discovery refuses the cell.
 
+A port is an output when a path of devices of one type joins it to its supply through stack nets,
+which sit on no gate and no port, and the gates along the path can all be on at once. Inverters
+are followed back to their inputs for that test, so E and its complement are one net at two
+levels. Every other port is an input, which includes an input that reaches only the channels of
+pass gates, such as one leg of a transmission-gate mux.
+
+Several inputs can open a storage loop. Where that happens, only an input that can change the
+stored value by itself is the clock. An enable that selects between new data and the stored value
+opens the master loop of a flip-flop but never moves the stored value, so it is a data pin, and
+``next_state`` then reads IQ, as in ``(!E&IQ)|(D&E)``. A latch behind such a mux changes its
+stored value from E while it is open, so it is refused (it would need ``enable : "CLK&E"``).
+
+Some loops hold no state. A loop that no net from outside its own devices drives has its stable
+states listed at switch level. With exactly one, such as the diode-clamped pairs of the kit's
+ICG*DC cells, its nets are held at those values from power-up, as a tie cell's would be. A loop
+that stays unknown under every input sequence and reaches no output is set aside. Both kinds are
+named under ``set_aside`` in ``discovery.json`` with their nets and devices, and the constant
+values where there are some. A loop that stays unknown and reaches an output is refused. An output
+driven by several parallel sections whose inputs are equal in every state, as in the ICG*DC cells,
+has one stage whose other inputs are listed as ``parallel_nets``.
+
 ``anark compare CELL`` replays every discovered event through the kit's Liberty model of the same
 cell and compares the outputs, and compares the arc sets by pin, related pin, timing type, sense and
 ``when``. Each difference is one line, and ``make findings`` gathers them into
 ``reports/findings.txt``. Because both sides are compared by behaviour, a kit cell that stores IQN
-with next state "!D" matches a discovery that stores IQ with "D".
+with next state "!D" matches a discovery that stores IQ with "D". In a state with one asynchronous
+pin active, the discovered level comes from that pin's role (IQ is 0 under a clear and 1 under a
+preset), so a clear and preset swapped in discovery shows as a difference.
+
+Survey of the kit
+-----------------
+
+``make survey`` takes every cell of each flavour's kit SEQ Liberty through the netlist stage,
+discovery and arc derivation, with no ngspice, and compares each cell with that Liberty. It writes
+``reports/survey.md``, one row a cell and a summary of each flavour. CI runs the R flavour alone
+(``make survey-r``, into ``build/survey.R.md``). The comparison covers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Compared
+     - Miss kind
+   * - events
+     - every vector with each stored value it allows has an event for every pin, except a move into
+       a state with clear and preset both active
+     - ``events``
+   * - behaviour
+     - every event replayed through the kit's ``ff``, ``latch`` or ``statetable`` model, as
+       ``anark compare`` does
+     - ``behaviour``
+   * - storage
+     - group, clock pin and edge or level, or the kind of clock gate
+     - ``storage``
+   * - pins
+     - clock pins, ``clock_gate_*_pin`` flags, and the asynchronous pins with their active levels
+     - ``pins``
+   * - arcs
+     - delay arcs and checks by pin, related pin, ``timing_type`` and ``timing_sense``
+     - ``arcs``
+
+A difference in ``when`` alone is a finding, and so is a kit ``combinational_rise`` or
+``combinational_fall`` group that splits one edge of an arc that Anark derives as
+``combinational``. The kit's ``preset`` and ``clear`` groups against Anark's ``combinational`` arc
+of the same pins count under ``build:preset-clear-arcs``, because that kind is not built yet.
+Every other difference is a miss, and a cell that discovery refuses is a miss of kind ``refused``.
+Each miss must stand on ``signoff/pending`` as ``discovery:CELL:KIND``, and the survey exits 1 on a
+miss without its row, on a row whose miss is gone, and on a build row that it counts under but
+that is not on the list.
 
 ``anark arcs`` turns the events into arcs and rejected pairs. Each arc is confirmed by one
 transient in which the output crosses 50% after the discovered edge. Each rejected pair is toggled

@@ -233,7 +233,9 @@ def test_swapped_clear_and_preset_give_findings(cases):
     print(f"compare: swapped clear and preset give {len(lines)} findings, first {lines[:1]}")
     assert "ASR_SWAPPED: QN after RN fall from CLK=0 D=0 RN=1 SN=1 with IQ=1: kit 0, discovered 1" in lines
     assert "ASR_SWAPPED: QN after SN fall from CLK=0 D=0 RN=1 SN=1 with IQ=0: kit 1, discovered 0" in lines
-    assert "ASR_SWAPPED: QN after RN fall from CLK=0 D=0 RN=1 SN=0 with IQ=1: kit fall, discovered still" in lines
+    # A state with one asynchronous pin active is judged by that pin's role alone
+    assert ("ASR_SWAPPED: QN at CLK=0 D=0 RN=1 SN=0 with IQ=1 (reached by CLK=0 D=0 RN=1 SN=0): kit 1, discovered 0"
+            in lines)
     assert len(lines) == len(set(lines))
 
 

@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 
 from anark.discover import DiscoveryError, SettleError, discover
-from anark.discover.ccc import ccc_graph, components_of, evaluation_order, storage_loops
+from anark.discover.ccc import ccc_graph, components_of, evaluation_order, port_directions, storage_loops
 from anark.discover.explore import (
-    StateGraph, evaluate, find_scan_mux, gate_test_pin, held_code, minimise, name_variable,
+    STABLE_NETS, StateGraph, closed, evaluate, find_scan_mux, gate_test_pin, held_code, minimise, name_variable,
+    stable_states,
 )
 from anark.discover.switch import DRIVEN, STORED, SUPPLY, X, Level, SwitchModel, evaluate_component
 from anark.kit import kit
@@ -47,8 +48,29 @@ SCAN = {
     "roles": {"CLK": "clock", "SE": "scan_enable", "D": "data", "SI": "scan_in", "QN": "output"},
     "functions": {"QN": "IQN"},
 }
+ENABLE = {
+    "storage": {"group": "ff", "clocked_on": "CLK", "next_state": "(!E&IQ)|(D&E)", "edge": "rise"},
+    "roles": {"CLK": "clock", "D": "data", "E": "data", "QN": "output"},
+    "functions": {"QN": "IQN"},
+}
 CASES_EXPECTED = {
     "DLH_CASE": ("latch_high.cdl", LATCH),
+    "DLS_CASE": ("latch_spare_loop.cdl", LATCH),
+    "DLSP_CASE": ("latch_spare_pair.cdl", LATCH),
+    "DLT_TIE": ("latch_tie.cdl", LATCH),
+    "DLP_CASE": ("latch_pass.cdl", LATCH),
+    "DFFE_CASE": ("dff_enable.cdl", ENABLE),
+    "DFFEP_CASE": ("dff_enable_pass.cdl", ENABLE),
+    "DFFE_TGD": ("dff_enable_direct.cdl", {
+        "storage": ENABLE["storage"],
+        "roles": {"CLK": "clock", "D": "data", "E": "data", "Q": "output"},
+        "functions": {"Q": "IQ"},
+    }),
+    "DFFR_TG": ("dff_sync_reset.cdl", {
+        "storage": {"group": "ff", "clocked_on": "CLK", "next_state": "D&!R", "edge": "rise"},
+        "roles": {"CLK": "clock", "D": "data", "R": "data", "Q": "output"},
+        "functions": {"Q": "IQ"},
+    }),
     "ICG_CASE": ("clock_gate.cdl", CLOCK_GATE),
     "SDFF_CASE": ("scan_flop.cdl", SCAN),
     "DFFSR_CASE": ("dff_set_reset.cdl", {
@@ -63,6 +85,7 @@ CASES_EXPECTED = {
 KIT_EXPECTED = {
     "DHLx1_ASAP7_75t_R": LATCH,
     "ICGx2_ASAP7_75t_R": CLOCK_GATE,
+    "ICGx4DC_ASAP7_75t_R": CLOCK_GATE,
     "SDFHx1_ASAP7_75t_R": SCAN,
     "DFFASRHQNx1_ASAP7_75t_R": {
         "storage": {
@@ -457,6 +480,144 @@ def test_kit_cells(kit_cells, name):
 
 
 # Cells that must be refused
+
+# Loops that hold no state
+
+def test_loops_set_aside(cases, kit_cells):
+    print("discovery: a diode-clamped pair held as a tie, and a pair that nothing sets or reads")
+    _, spare = cases["DLS_CASE"]
+    assert spare["set_aside"] == [{"nets": ["c1", "c2"], "devices": ["MS0", "MS1", "MS2", "MS3"],
+                                   "constant": {"c1": 0, "c2": 1}}]
+    _, pair = cases["DLSP_CASE"]
+    assert pair["set_aside"] == [{"nets": ["x1", "x2"], "devices": ["MX0", "MX1", "MX2", "MX3"], "constant": None}]
+    _, tie = cases["DLT_TIE"]
+    assert tie["set_aside"][0]["constant"] == {"t": 1, "tl": 0}
+    for _, result in (cases["DLS_CASE"], cases["DLSP_CASE"], cases["DLT_TIE"]):
+        assert result["storage"]["loops"] == [["l1", "l2"]]
+
+    _, gate = kit_cells["ICGx4DC_ASAP7_75t_R"]
+    print(f"  ICGx4DC set aside {[loop['nets'] for loop in gate['set_aside']]}, stage {gate['stages']['GCLK']}")
+    assert [loop["constant"] for loop in gate["set_aside"]] == [{"n6": 0, "n7": 1}, {"n15": 1, "n16": 0}]
+    assert gate["stages"]["GCLK"]["input_net"] == "n3"
+    assert gate["stages"]["GCLK"]["parallel_nets"] == ["n8", "n14", "n17"]
+
+
+def test_loose_loop_on_the_output_refused():
+    print("discovery: a latch whose output reads a pair that no input can write")
+    with pytest.raises(DiscoveryError, match="loop nets x1, x2 stay X under every input sequence"):
+        discover(case("latch_loose_loop.cdl", "DLL_LOOSE_CASE"))
+
+
+def test_only_spare_loops_refused():
+    print("discovery: an inverter beside a pair that nothing sets or reads")
+    cell = case("inverter.cdl", "INV_CASE")
+    pair = [nmos("MX0", "x2", "x1", "VSS"), pmos("MX1", "x2", "x1", "VDD"),
+            nmos("MX2", "x1", "x2", "VSS"), pmos("MX3", "x1", "x2", "VDD")]
+    with pytest.raises(DiscoveryError, match=r"has no storage: its only loops \(x1, x2\) are set aside"):
+        discover(replace(cell, devices=cell.devices + pair))
+
+
+def ring(count):
+    names = [f"r{index}" for index in range(count)]
+    devices = []
+    for index, net in enumerate(names):
+        after = names[(index + 1) % count]
+        devices += [nmos(f"N{index}", after, net, "VSS"), pmos(f"P{index}", after, net, "VDD")]
+    return Cell("RING", ["VDD", "VSS"], devices)
+
+
+@pytest.mark.parametrize("count,states", [(2, 2), (3, 0), (STABLE_NETS, 2), (STABLE_NETS + 2, 0)])
+def test_stable_states_of_a_closed_ring(count, states):
+    print(f"discovery: stable states of a closed ring of {count} inverters (limit {STABLE_NETS} nets)")
+    graph = ccc_graph(ring(count))
+    loop = storage_loops(graph)[0]
+    assert closed(graph, loop)
+    found = stable_states(SwitchModel(graph), loop)
+    print(f"  {found}")
+    assert len(found) == states
+
+
+def test_loop_gated_from_outside_is_not_closed(cases):
+    cell, _ = cases["DLH_CASE"]
+    graph = ccc_graph(cell)
+    assert not closed(graph, storage_loops(graph)[0])
+
+
+# Enable muxes and pass-gate inputs
+
+@pytest.mark.parametrize("order", [["CLK", "D", "E"], ["E", "D", "CLK"], ["D", "E", "CLK"]])
+def test_enable_is_data_in_every_pin_order(order):
+    print(f"discovery: enable flip-flop with its pins in the order {order}")
+    cell = case("dff_enable.cdl", "DFFE_CASE")
+    result = discover(replace(cell, ports=order + ["QN", "VDD", "VSS"]))
+    assert result["inputs"] == order
+    assert result["pins"]["CLK"]["role"] == "clock" and result["pins"]["E"]["role"] == "data"
+    for d, e, stored in product((0, 1), repeat=3):
+        values = {"D": d, "E": e, "IQ": stored}
+        assert evaluate(result["storage"]["next_state"], values) == (d if e else stored), values
+
+
+def test_second_clock_refused(cases):
+    print("discovery: a latch opened by CLK and E together, so E changes the stored value too")
+    cell, _ = cases["DLH_CASE"]
+    devices = [device for device in cell.devices if device.name != "MC0"]
+    devices += [nmos("MC0", "clkn", "CLK", "n1"), nmos("MC4", "n1", "E", "VSS"), pmos("MC5", "clkn", "E", "VDD")]
+    gated = replace(cell, ports=cell.ports + ["E"], devices=devices)
+    with pytest.raises(DiscoveryError, match="several inputs open a storage loop: CLK, E"):
+        discover(gated)
+
+
+@pytest.mark.xfail(strict=True, raises=DiscoveryError,
+                   reason="listed miss: a latch behind an enable mux needs enable CLK&E, and discovery takes one clock")
+def test_latch_with_enable():
+    print("discovery: latch behind an enable mux, written as enable CLK&E")
+    result = discover(case("latch_enable.cdl", "DLE_MUX"))
+    assert result["storage"]["enable"] == "CLK&E"
+
+
+@pytest.mark.parametrize("name,file,inputs,outputs", [
+    ("DLP_CASE", "latch_pass.cdl", ["CLK", "D"], ["Q"]),
+    ("DFFEP_CASE", "dff_enable_pass.cdl", ["CLK", "D", "E"], ["QN"]),
+    ("DFFE_TGD", "dff_enable_direct.cdl", ["CLK", "D", "E"], ["Q"]),
+    ("DFFR_TG", "dff_sync_reset.cdl", ["CLK", "D", "R"], ["Q"]),
+])
+def test_pass_gate_inputs(name, file, inputs, outputs):
+    print(f"discovery: {name}, whose D reaches only pass-gate channels")
+    directions = port_directions(case(file, name))
+    assert [port for port, way in directions.items() if way == "input"] == inputs
+    assert [port for port, way in directions.items() if way == "output"] == outputs
+
+
+def test_stacked_output_is_an_output():
+    print("discovery: an and-or-invert output, pulled down through stack nets, and its inputs")
+    devices = [nmos("N0", "Y", "A", "a1"), nmos("N1", "a1", "B", "VSS"), nmos("N2", "Y", "C", "a2"),
+               nmos("N3", "a2", "D", "VSS"), pmos("P0", "b1", "A", "VDD"), pmos("P1", "b1", "B", "VDD"),
+               pmos("P2", "Y", "C", "b1"), pmos("P3", "Y", "D", "b1")]
+    directions = port_directions(Cell("AOI22", ["A", "B", "C", "D", "Y", "VDD", "VSS"], devices))
+    assert directions == {"A": "input", "B": "input", "C": "input", "D": "input", "Y": "output"}
+
+    # A pass gate whose gates ask for one net at both levels never reaches the supply
+    devices = [nmos("NI", "en", "E", "VSS"), pmos("PI", "en", "E", "VDD"),
+               nmos("N0", "D", "E", "mx"), nmos("N1", "mx", "en", "VSS")]
+    assert port_directions(Cell("NEVER", ["D", "E", "VDD", "VSS"], devices))["D"] == "input"
+    devices[3] = nmos("N1", "mx", "E", "VSS")
+    assert port_directions(Cell("PULLED", ["D", "E", "VDD", "VSS"], devices))["D"] == "output"
+
+
+def test_name_variable_with_the_stored_value():
+    print("logic: next_state with IQ, from the net and from its complement")
+    names = ["D", "E", "IQ"]
+    direct = {(d, e, q): (d if e else q) for d in (0, 1) for e in (0, 1) for q in (0, 1)}
+    assert name_variable(names, direct) == ("(!E&IQ)|(D&E)", False)
+    complement = {(d, e, 1 - q): 1 - (d if e else q) for d in (0, 1) for e in (0, 1) for q in (0, 1)}
+    assert name_variable(names, complement) == ("(!E&IQ)|(D&E)", True)
+
+
+def test_scan_mux_with_the_stored_value():
+    print("logic: a scan select in front of an enable mux names no scan pins")
+    assert find_scan_mux("C", ["D", "E", "SE", "SI"], "(SE&SI)|(!SE&E&D)|(!SE&!E&IQ)") is None
+    assert find_scan_mux("C", ["D", "E", "X"], "(!E&IQ)|(D&E)") is None
+
 
 def test_broken_loop_refused():
     print("discovery: cross-coupled pair that no input can set")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from anark.kit import kit
+from anark.kit import KitError, kit
 from anark.formats.lef import LefError, cell_area, lef_path
 from anark.formats.liberty_reader import (
     LibertyError, cell_pg_pins, header, kit_index, kit_table, parse_liberty, read_liberty,
@@ -400,6 +400,8 @@ def test_lef_area():
 def test_lef_missing_macro_and_file(tmp_path):
     print("lef: a missing macro, size or file fails")
     with pytest.raises(LefError, match="no MACRO"):
+        cell_area("nokit_ASAP7_75t_R")
+    with pytest.raises(KitError, match="none of the flavour suffixes"):
         cell_area("nokit_cell")
     with pytest.raises(LefError, match="no such LEF"):
         cell_area(FLOP, tmp_path / "absent.lef")

@@ -185,6 +185,42 @@ def test_judge_fixed_list():
     assert text[1] and text[2]
 
 
+OPERATING_LINES = [
+    "stderr Warning: singular matrix:  check node xdut.clkp",
+    "stdout Note: Starting dynamic gmin stepping",
+    "stderr Warning: Dynamic gmin stepping failed",
+    "stdout Note: Starting true gmin stepping",
+    "stderr Warning: True gmin stepping failed",
+    "stdout Note: Starting source stepping",
+]
+
+
+@pytest.mark.parametrize("ending,left", [
+    (["stdout Note: Source stepping completed"], 0),
+    (["stdout Note: Dynamic gmin stepping completed"], 0),
+    ([], 3),
+    (["stderr Warning: Source stepping failed"], 4),
+])
+def test_operating_point_stepping(ending, left):
+    print(f"\njudging operating-point warnings that end with {ending or 'nothing'}")
+    transient = ["stdout Initial Transient Solution", "stdout Measurements for Transient Analysis",
+                 "stdout fall                =  4.373311e-12"]
+    _, problems, _ = ngspice.judge(OPERATING_LINES + ending + transient, ["fall"])
+    print(f"  problems: {problems}")
+    assert len(problems) == left
+    if left:
+        assert "Warning: singular matrix:  check node xdut.clkp" in problems
+
+
+def test_singular_matrix_in_the_transient_fails():
+    print("\njudging a singular matrix after the transient starts, with a stepping note after it")
+    lines = ["stdout Initial Transient Solution", "stderr Warning: singular matrix:  check node xdut.m1",
+             "stdout Note: Source stepping completed", "stdout Measurements for Transient Analysis",
+             "stdout fall                =  4.373311e-12"]
+    _, problems, _ = ngspice.judge(lines, ["fall"])
+    assert problems == ["Warning: singular matrix:  check node xdut.m1"]
+
+
 @pytest.mark.parametrize("path", ["/nonexistent/nokit/libngspice.so", shutil.which("ls"), ctypes.util.find_library("c")])
 def test_library_path_from_environment(monkeypatch, path):
     print(f"\nloading libngspice from ANARK_LIBNGSPICE={path}")

@@ -527,20 +527,22 @@ class Discovered:
         return Expression(storage[name], f"{self.cell} discovered {name}").check_names(self.inputs)
 
     def from_function(self, vector, stored, output):
-        """Level from the discovered function, or None where the functions do not apply.
+        """Level from the discovered function, or None where the record leaves the state open.
 
-        The functions were tabulated over states with no asynchronous pin active,
-        and clear_preset_var1 and var2 were fitted with every asynchronous pin active,
-        so only those two cases are read from them.
+        The functions were tabulated over states with no asynchronous pin active. A clear
+        alone holds IQ at 0 and a preset alone at 1, and clear_preset_var1 and var2 give
+        the variables while both are active.
         """
         clear = self.clear.value(vector) if self.clear else 0
         preset = self.preset.value(vector) if self.preset else 0
         if not clear and not preset:
             values = {"IQ": stored, "IQN": 1 - stored}
-        elif clear and preset and self.both is not None:
+        elif clear and preset:
+            if self.both is None:
+                return None
             values = {"IQ": self.both[0], "IQN": self.both[1]}
         else:
-            return None
+            values = {"IQ": 0, "IQN": 1} if clear else {"IQ": 1, "IQN": 0}
         return self.functions[output].value({**vector, **values})
 
     def levels(self, event, output):

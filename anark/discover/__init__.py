@@ -14,6 +14,9 @@ def discover(cell):
             f"{cell.name} has no storage: its channel-connected components form no loop"
         )
     states = StateGraph(SwitchModel(graph))
+    if not states.loops:
+        named = "; ".join(", ".join(loop["nets"]) for loop in states.set_aside)
+        raise DiscoveryError(f"{cell.name} has no storage: its only loops ({named}) are set aside")
     storage = Storage(states)
     functions = storage.functions()
 
@@ -75,4 +78,5 @@ def discover(cell):
         "functions": functions,
         "stages": storage.stages(),
         "events": storage.events(),
+        "set_aside": states.set_aside,
     }

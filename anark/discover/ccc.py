@@ -30,30 +30,73 @@ def natural_key(text):
 
 
 def port_directions(cell):
-    supplies = {cell.power, cell.ground}
     on_gate = {device.gate for device in cell.devices}
     on_channel = set()
-    tied_to_supply = set()
     for device in cell.devices:
         on_channel.update((device.drain, device.source))
-        if device.source in supplies:
-            tied_to_supply.add(device.drain)
-        if device.drain in supplies:
-            tied_to_supply.add(device.source)
 
+    inverters = inverter_inputs(cell)
     directions = {}
     for port in cell.signal_ports:
         if port not in on_gate and port not in on_channel:
             raise DiscoveryError(f"{cell.name}: port {port} meets no transistor")
-        if port not in on_channel:
-            directions[port] = "input"
-        elif port not in on_gate:
-            directions[port] = "output"
-        else:
-            # A port on both a gate and a channel is an output only when a device
-            # pulls it straight to a supply, as a fed-back output stage does.
-            directions[port] = "output" if port in tied_to_supply else "input"
+        driven = port in on_channel and pulled_to_supply(cell, port, on_gate, inverters)
+        directions[port] = "output" if driven else "input"
     return directions
+
+
+def inverter_inputs(cell):
+    """Map each net that a plain inverter drives to that inverter's input."""
+    supplies = {cell.power, cell.ground}
+    tied = {}
+    for device in cell.devices:
+        if {device.drain, device.source} & supplies:
+            for net in {device.drain, device.source} - supplies:
+                tied.setdefault(net, []).append(device)
+    found = {}
+    for net, devices in tied.items():
+        gates = {device.gate for device in devices}
+        if len(gates) == 1 and {device.kind for device in devices} == {"nmos", "pmos"}:
+            found[net] = gates.pop()
+    return found
+
+
+def literal(net, level, inverters):
+    """The net and level at the head of a chain of inverters that gives net at level."""
+    seen = set()
+    while net in inverters and net not in seen:
+        seen.add(net)
+        net, level = inverters[net], 1 - level
+    return net, level
+
+
+def pulled_to_supply(cell, port, on_gate, inverters):
+    """Tell whether a pull-down or pull-up path can join the port to its supply.
+
+    The path holds devices of one type and passes only through stack nets, which sit on no
+    gate and no port. A path whose gates need one net at both levels never conducts, so a
+    transmission-gate mux input whose other leg leads to a supply stays an input.
+    """
+    ports = set(cell.signal_ports)
+    supplies = {cell.power, cell.ground}
+    for kind, supply in (("nmos", cell.ground), ("pmos", cell.power)):
+        opens = 1 if kind == "nmos" else 0
+        paths = [(port, frozenset(), frozenset({port}))]
+        while paths:
+            net, needs, visited = paths.pop()
+            for device in cell.devices:
+                if device.kind != kind or net not in (device.drain, device.source):
+                    continue
+                other = device.source if device.drain == net else device.drain
+                head, level = literal(device.gate, opens, inverters)
+                if (head, 1 - level) in needs:
+                    continue
+                if other == supply:
+                    return True
+                if other in visited or other in supplies or other in ports or other in on_gate:
+                    continue
+                paths.append((other, needs | {(head, level)}, visited | {other}))
+    return False
 
 
 def channel_components(cell, directions=None):

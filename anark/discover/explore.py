@@ -4,10 +4,14 @@ from collections import deque
 from dataclasses import dataclass, field
 from itertools import combinations, product
 
+import networkx as nx
+
 from anark.discover.ccc import DiscoveryError, loop_nets, natural_key, storage_loops
-from anark.discover.switch import X, evaluate_component
+from anark.discover.switch import STORED, X, Level, evaluate_component
 
 NODE_LIMIT = 20000
+STABLE_NETS = 8
+STATE = "IQ"
 
 
 @dataclass
@@ -24,11 +28,34 @@ class StateGraph:
         self.cell = model.graph.graph["cell"]
         self.inputs = list(model.inputs)
         self.outputs = [port for port, way in model.graph.graph["directions"].items() if way == "output"]
-        self.loops = [loop_nets(model.graph, loop) for loop in storage_loops(model.graph)]
-        self.loop_nets = sorted({net for nets in self.loops for net in nets}, key=natural_key)
         self.nodes = {}
         self.limit = limit
+
+        # Hold each closed loop with one stable state at that state, as a tie cell would
+        graph = model.graph
+        constant = {}
+        for loop in storage_loops(graph):
+            if closed(graph, loop):
+                states = stable_states(model, loop)
+                if len(states) == 1:
+                    constant[tuple(loop)] = states[0]
+                    model.constants.update(states[0])
         self._explore()
+
+        # Set aside constant loops, and loops that stay unknown and drive no output
+        self.loops, self.set_aside = [], []
+        for loop in storage_loops(graph):
+            nets = loop_nets(graph, loop)
+            devices = sorted((device for index in loop for device in model.components[index].device_names),
+                             key=natural_key)
+            never_set = all(node.levels[net].value == X for node in self.nodes.values() for net in nets)
+            if tuple(loop) in constant:
+                self.set_aside.append({"nets": nets, "devices": devices, "constant": constant[tuple(loop)]})
+            elif never_set and not reaches_output(graph, loop):
+                self.set_aside.append({"nets": nets, "devices": devices, "constant": None})
+            else:
+                self.loops.append(nets)
+        self.loop_nets = sorted({net for nets in self.loops for net in nets}, key=natural_key)
 
     def vector(self, bits):
         return dict(zip(self.inputs, bits))
@@ -63,6 +90,47 @@ class StateGraph:
 
     def resolved(self):
         return [node for node in self.nodes.values() if X not in self.loop_state(node)]
+
+
+def closed(graph, loop):
+    """Tell whether every gate of the loop is driven from inside it or by a supply."""
+    inside = set(loop)
+    supplies = {graph.graph["power"], graph.graph["ground"]}
+    inputs = {port for port, way in graph.graph["directions"].items() if way == "input"}
+    for index in loop:
+        if any(source not in inside for source, _ in graph.in_edges(index)):
+            return False
+        if inputs & (set(graph.nodes[index]["component"].inputs) - supplies):
+            return False
+    return True
+
+
+def stable_states(model, loop, limit=STABLE_NETS):
+    """Every assignment of a closed loop's nets that its components give back unchanged."""
+    nets = loop_nets(model.graph, loop)
+    if len(nets) > limit:
+        return []
+    components = [model.components[index] for index in loop]
+    found = []
+    for bits in product((0, 1), repeat=len(nets)):
+        levels = model.power_up()
+        levels.update({net: Level(value, STORED) for net, value in zip(nets, bits)})
+
+        # Evaluate every component from the same assignment, so an oscillation is no fixed point
+        given = dict(levels)
+        for component in components:
+            levels.update(evaluate_component(component, given))
+        if all(levels[net].value == value for net, value in zip(nets, bits)):
+            found.append(dict(zip(nets, bits)))
+    return found
+
+
+def reaches_output(graph, loop):
+    reached = set(loop)
+    for index in loop:
+        reached |= nx.descendants(graph, index)
+    outputs = {port for port, way in graph.graph["directions"].items() if way == "output"}
+    return any(outputs & set(graph.nodes[index]["component"].nets) for index in reached)
 
 
 def flip(bits, position):
@@ -171,9 +239,12 @@ def find_scan_mux(cell, names, next_state):
     """Return the input that selects between two others in next_state, with its picks at 1 and 0."""
     if len(names) < 3:
         return None
+
+    # Read IQ as one more column, so a mux that feeds back the stored value is no pick
+    columns = names + [STATE]
     rows = {
-        bits: evaluate(next_state, dict(zip(names, bits)))
-        for bits in product((0, 1), repeat=len(names))
+        bits: evaluate(next_state, dict(zip(columns, bits)))
+        for bits in product((0, 1), repeat=len(columns))
     }
     found = []
     for select in names:
@@ -252,10 +323,14 @@ def name_variable(names, table):
     """Return next_state and whether IQ is the complement of the tabulated net.
 
     The polarity with fewer negated literals names IQ, so a net that captures !D
-    is stored as IQN and next_state reads D.
+    is stored as IQN and next_state reads D. Where the last name is IQ, the table's
+    last column holds the net before the edge, and it is complemented with the net.
     """
     direct = minimise(names, table)
-    inverse = minimise(names, {bits: 1 - value for bits, value in table.items()})
+    flipped = {bits: 1 - value for bits, value in table.items()}
+    if names[-1:] == [STATE]:
+        flipped = {bits[:-1] + (1 - bits[-1],): value for bits, value in flipped.items()}
+    inverse = minimise(names, flipped)
     if inverse.count("!") < direct.count("!"):
         return inverse, True
     return direct, False
@@ -362,9 +437,23 @@ class Storage:
                 f"{self.cell}: no input opens or closes a storage loop by its level "
                 f"(inputs that force the loop: {forcing})"
             )
+        # Keep inputs that change the stored net, because a mux select only picks new data or the stored value
         if len(clocks) > 1:
-            raise DiscoveryError(f"{self.cell}: several inputs open a storage loop: {', '.join(clocks)}")
+            stored = self._state_nets()
+            changing = [pin for pin in clocks if self._changes_stored(pin, stored)]
+            if len(changing) != 1:
+                raise DiscoveryError(f"{self.cell}: several inputs open a storage loop: {', '.join(clocks)}")
+            clocks = changing
         return clocks[0]
+
+    def _changes_stored(self, pin, nets):
+        for node in self.resolved:
+            after = self.node(node.moves[pin])
+            if self._async_active(after.bits):
+                continue
+            if any(after.levels[net].value != node.levels[net].value for net in nets):
+                return True
+        return False
 
     def _opens_loop(self, clock, others):
         for (bits, net), values in self.values.items():
@@ -406,6 +495,27 @@ class Storage:
                 return None
         return table
 
+    def _capture_table(self, net, level):
+        """Captured value by data pins, or by data pins and the value before the edge; None if neither fits."""
+        nodes = [node for node in self.resolved if node.bits[self.position[self.clock]] == level]
+        captured = [self.node(node.moves[self.clock]).levels[net].value for node in nodes]
+        table = self._data_table([(node.bits, value) for node, value in zip(nodes, captured)])
+        if table:
+            return (self.data, table) if len(set(table.values())) == 2 else None
+
+        # Add the stored value, for a mux in front of the storage that feeds it back
+        table = {}
+        for node, value in zip(nodes, captured):
+            key = tuple(node.bits[self.position[pin]] for pin in self.data) + (node.levels[net].value,)
+            if table.setdefault(key, value) != value:
+                return None
+        names = self.data + [STATE]
+        follows = any(
+            table.get(key) is not None and table.get(key) != table.get(flip(key, position))
+            for key in table for position in range(len(self.data))
+        )
+        return (names, table) if follows else None
+
     def _classify(self):
         net = self.state_net
         clock = self.position[self.clock]
@@ -426,16 +536,13 @@ class Storage:
         # Look for the clock change after which the stored net holds the earlier data
         captures = []
         for edge, level in (("rise", 0), ("fall", 1)):
-            rows = [
-                (node.bits, self.node(node.moves[self.clock]).levels[net].value)
-                for node in self.resolved if node.bits[clock] == level
-            ]
-            table = self._data_table(rows)
-            if table and len(set(table.values())) == 2:
-                captures.append((edge, table))
+            found = self._capture_table(net, level)
+            if found:
+                captures.append((edge, found))
 
         if transparent:
             level, table = transparent[0]
+            table = (self.data, table)
             self.group = "latch"
             self.level = "high" if level == 1 else "low"
             self.edge = None
@@ -472,7 +579,7 @@ class Storage:
         return "rise" if node.bits[self.position[pin]] == 0 else "fall"
 
     def _name_variable(self, table):
-        self.next_state, self.inverted = name_variable(self.data, table)
+        self.next_state, self.inverted = name_variable(*table)
 
         # Prefer a loop net that carries IQ itself over its complement
         if self.inverted:
@@ -685,6 +792,11 @@ class Storage:
             candidates = sorted(sensitive, key=natural_key)
             if len(candidates) > 1:
                 candidates = [gate for gate in candidates if self._carries_state(gate)]
+
+            # Take gate nets that are equal in every state as one driver split into parallel sections
+            parallel = []
+            if len(candidates) > 1 and self._always_equal(candidates):
+                candidates, parallel = candidates[:1], candidates[1:]
             if len(candidates) != 1:
                 named = ", ".join(sorted(sensitive, key=natural_key)) or "its gates"
                 raise DiscoveryError(f"{self.cell}: output {output} has no single driving net among {named}")
@@ -698,11 +810,16 @@ class Storage:
             found[output] = {
                 "net": output,
                 "input_net": input_net,
-                "side_nets": [gate for gate in sorted(component.inputs, key=natural_key) if gate != input_net],
+                "parallel_nets": parallel,
+                "side_nets": [gate for gate in sorted(component.inputs, key=natural_key)
+                              if gate != input_net and gate not in parallel],
                 "devices": component.device_names,
                 "inverting": not senses.pop(),
             }
         return found
+
+    def _always_equal(self, nets):
+        return all(len({node.levels[net].value for net in nets}) == 1 for node in self.states.nodes.values())
 
     def _carries_state(self, net):
         seen = {}

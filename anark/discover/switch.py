@@ -118,9 +118,11 @@ class SwitchModel:
                 touched.update((device.drain, device.gate, device.source))
         touched -= {self.power, self.ground, *self.inputs}
         self.nets = sorted(touched, key=natural_key)
+        self.constants = {}
 
     def power_up(self):
         levels = {net: Level(X, STORED) for net in self.nets}
+        levels.update({net: Level(value, STORED) for net, value in self.constants.items()})
         levels[self.power] = Level(1, SUPPLY)
         levels[self.ground] = Level(0, SUPPLY)
         return levels

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from anark.errors import AnarkError
-from anark.kit import kit as find_kit
+from anark.kit import flavour_of, kit as find_kit
 
 
 class LefError(AnarkError):
@@ -27,7 +27,7 @@ def lef_path(flavour="R", flow_home=None):
 
 
 def cell_size(cell, lef=None):
-    path = Path(lef) if lef is not None else lef_path()
+    path = Path(lef) if lef is not None else lef_path(flavour_of(cell))
     if not path.is_file():
         raise LefError(f"{path}: no such LEF file")
     inside = False

@@ -15,7 +15,7 @@ GATE_FLAGS = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_
 
 
 def library_name(kit):
-    return f"asap7sc7p5t_anark_SEQ_{kit.flavour}VT_{kit.corner.liberty_tag}"
+    return f"asap7sc7p5t_anark_SEQ_{kit.threshold}_{kit.corner.liberty_tag}"
 
 
 def run_comment(profile):

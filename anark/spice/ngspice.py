@@ -25,6 +25,12 @@ MODEL_ECHO = re.compile(r"\.model\s")
 MODEL_PARAMETER = re.compile(r"unrecognized parameter \((?:version|coremod|capmod|nseg)\) - ignored")
 
 NOTE = re.compile(r"Note:")
+
+# Operating-point homotopy: its warnings stand only when no stepping method completes
+OPERATING_WARNING = re.compile(r"Warning: (singular matrix: +check node \S+|Dynamic gmin stepping failed"
+                               r"|True gmin stepping failed)")
+OPERATING_DONE = re.compile(r"Note: (Dynamic gmin|True gmin|Source) stepping completed")
+TRANSIENT_START = re.compile(r"Initial Transient Solution")
 TROUBLE = re.compile(r"error|warning|fail|abort", re.IGNORECASE)
 TABLE_ROW = re.compile(r"\S+\s+[-+]?[\d.]+(?:e[-+]?\d+)?", re.IGNORECASE)
 NONCONVERGENCE = re.compile(r"time ?step too small|no convergence|iteration limit", re.IGNORECASE)
@@ -235,6 +241,8 @@ def judge(lines, expected):
     nonconvergence = False
     in_measures = False
     after_issue = False
+    operating = []
+    in_transient = False
     for raw in lines:
         stream, _, text = raw.partition(" ")
         if stream not in ("stdout", "stderr"):
@@ -242,6 +250,19 @@ def judge(lines, expected):
         text = text.strip()
         if NONCONVERGENCE.search(text):
             nonconvergence = True
+
+        # Hold operating-point warnings until a stepping method converges or the transient starts
+        if not in_transient:
+            if OPERATING_WARNING.fullmatch(text):
+                operating.append(text)
+                continue
+            if OPERATING_DONE.match(text):
+                operating = []
+                continue
+            if TRANSIENT_START.search(text):
+                in_transient = True
+                problems += operating
+                operating = []
 
         # Pass the model card's own warnings
         if after_issue and MODEL_ECHO.match(text):
@@ -270,6 +291,8 @@ def judge(lines, expected):
                 continue
         if TROUBLE.search(text) and not TABLE_ROW.fullmatch(text):
             problems.append(text)
+
+    problems += operating
 
     # Fail every measure that printed no finite value
     for name in expected:

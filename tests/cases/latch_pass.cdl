@@ -1,0 +1,22 @@
+* Hand-written latch, transparent while CLK is high, whose D reaches only the channels of its pass gate
+.SUBCKT DLP_CASE CLK D Q VDD VSS
+* clock inverters
+MC0 clkn CLK VSS VSS nmos_rvt w=54n l=20n nfin=2
+MC1 clkn CLK VDD VDD pmos_rvt w=54n l=20n nfin=2
+MC2 clkp clkn VSS VSS nmos_rvt w=54n l=20n nfin=2
+MC3 clkp clkn VDD VDD pmos_rvt w=54n l=20n nfin=2
+* pass gate from D, open while CLK is high
+MT0 D clkp l1 VSS nmos_rvt w=54n l=20n nfin=2
+MT1 D clkn l1 VDD pmos_rvt w=54n l=20n nfin=2
+* loop inverter
+ML0 l2 l1 VSS VSS nmos_rvt w=54n l=20n nfin=2
+ML1 l2 l1 VDD VDD pmos_rvt w=54n l=20n nfin=2
+* feedback inverter, driving while CLK is low
+MF0 l1 clkn f0 VSS nmos_rvt w=54n l=20n nfin=2
+MF1 f0 l2 VSS VSS nmos_rvt w=54n l=20n nfin=2
+MF2 l1 clkp f1 VDD pmos_rvt w=54n l=20n nfin=2
+MF3 f1 l2 VDD VDD pmos_rvt w=54n l=20n nfin=2
+* output inverter
+MO0 Q l2 VSS VSS nmos_rvt w=54n l=20n nfin=2
+MO1 Q l2 VDD VDD pmos_rvt w=54n l=20n nfin=2
+.ENDS

@@ -1,0 +1,31 @@
+* Hand-written latch, transparent while CLK is high, beside a diode-clamped cross-coupled pair that
+* reaches no input, no output and no other device, laid out like the pair in the kit's ICG*DC cells
+.SUBCKT DLS_CASE CLK D Q VDD VSS
+* clock inverters
+MC0 clkn CLK VSS VSS nmos_rvt w=54n l=20n nfin=2
+MC1 clkn CLK VDD VDD pmos_rvt w=54n l=20n nfin=2
+MC2 clkp clkn VSS VSS nmos_rvt w=54n l=20n nfin=2
+MC3 clkp clkn VDD VDD pmos_rvt w=54n l=20n nfin=2
+* data inverter
+MD0 db D VSS VSS nmos_rvt w=54n l=20n nfin=2
+MD1 db D VDD VDD pmos_rvt w=54n l=20n nfin=2
+* pass gate, open while CLK is high
+MT0 db clkp l1 VSS nmos_rvt w=54n l=20n nfin=2
+MT1 db clkn l1 VDD pmos_rvt w=54n l=20n nfin=2
+* loop inverter
+ML0 l2 l1 VSS VSS nmos_rvt w=54n l=20n nfin=2
+ML1 l2 l1 VDD VDD pmos_rvt w=54n l=20n nfin=2
+* feedback inverter, driving while CLK is low
+MF0 l1 clkn f0 VSS nmos_rvt w=54n l=20n nfin=2
+MF1 f0 l2 VSS VSS nmos_rvt w=54n l=20n nfin=2
+MF2 l1 clkp f1 VDD pmos_rvt w=54n l=20n nfin=2
+MF3 f1 l2 VDD VDD pmos_rvt w=54n l=20n nfin=2
+* output inverter
+MO0 Q l1 VSS VSS nmos_rvt w=54n l=20n nfin=2
+MO1 Q l1 VDD VDD pmos_rvt w=54n l=20n nfin=2
+* spare pair: c1 pulled down by a diode and by c2, c2 pulled up by a diode and by c1
+MS0 c1 c1 VSS VSS nmos_rvt w=81n l=20n nfin=3
+MS1 c1 c2 VSS VSS nmos_rvt w=81n l=20n nfin=3
+MS2 c2 c1 VDD VDD pmos_rvt w=81n l=20n nfin=3
+MS3 c2 c2 VDD VDD pmos_rvt w=81n l=20n nfin=3
+.ENDS

@@ -13,9 +13,11 @@ On a fresh machine two commands do all the set-up and the work. Each makes its o
 | Command | What it does |
 | --- | --- |
 | `make lib` | characterises the working set into `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib` |
-| `make check` | runs the tests, characterises the sample afresh into `build/lib/sample/` and signs it off |
+| `make check` | runs the tests and the R survey, characterises the sample afresh into `build/lib/sample/` and signs it off |
 
-`make sample` builds only the sample library, `make bench` writes `reports/bench.md`,
+`make survey` runs discovery and arc derivation, with no ngspice, on every sequential cell of the
+kit in the R, L and SL flavours and compares each with that flavour's kit Liberty into
+`reports/survey.md`. `make sample` builds only the sample library, `make bench` writes `reports/bench.md`,
 `make findings` compares the full library's cells with the kit's Liberty into
 `reports/findings.txt`, `make signoff-full` signs off the full library, and each stage of one cell
 can be rerun alone:
@@ -53,7 +55,7 @@ library and `reports/kit-comparison.sample.md` for the sample.
 | Constraints and their gate | `anark.timing` | `build/cells/CELL/constraints.PROFILE.json`, `gate.PROFILE.json` |
 | Kit comparison | `anark.arcs` | `build/cells/CELL/findings.PROFILE.txt` |
 | Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
-| Reports | `anark.reports` | `reports/findings.txt`, `bench.md`, `constraint-gate.md`, `kit-comparison.md` |
+| Reports | `anark.reports` | `reports/findings.txt`, `bench.md`, `constraint-gate.md`, `kit-comparison.md`, `survey.md` |
 
 Each stage is a function in its package's `stage` module, and `anark/cli.py` only reads the
 arguments and calls it. The stages share `anark.testbench` (the bench, input waveforms and the
@@ -74,7 +76,8 @@ processes end with the process that started them.
 The simulated netlist `build/netlists/CELL.sp` is the kit's subcircuit with three edits. Device
 names gain an N prefix because ngspice places OSDI devices only under that letter, W is dropped
 because BSIM-CMG sizes by nfin, and resistors under 0.05 ohm are raised to 0.05 ohm because
-micro-ohm values stall ngspice's step control. The cell name must be spelt as the kit spells it.
+micro-ohm values stall ngspice's step control. The cell name must be spelt as the kit spells it,
+and its suffix (`_R`, `_L` or `_SL`) chooses the flavour's netlist, SEQ Liberty and LEF.
 
 The method, the constraint criteria and the planted faults are described in `doc/guide.rst`, and
 the design review with the test or run that covers each finding in `doc/design_review.rst`.
