@@ -389,10 +389,11 @@ def report(results, run, pending_lines):
         "# Discovery survey",
         "",
         "Each cell of a flavour's kit SEQ Liberty was taken through the netlist stage, discovery and arc",
-        "derivation (no ngspice) and compared with that Liberty: behaviour by replaying every discovered event",
-        "through the kit's ff, latch or statetable model, storage group and clocking, pin roles, and the arc set by",
-        "pin, related pin, timing_type and timing_sense. A difference in `when` alone is a finding, and a difference",
-        "whose kind is not built yet is counted under its pending row. Every other difference is a miss.",
+        "derivation (no ngspice) and compared with that Liberty: the discovered events for completeness, behaviour",
+        "by replaying every event through the kit's ff, latch or statetable model, storage group and clocking, pin",
+        "roles, and the arc set by pin, related pin, timing_type and timing_sense. A difference in `when` alone is a",
+        "finding, and a difference whose kind is not built yet is counted under its pending row. Every other",
+        "difference is a miss, and each miss must stand on the pending list as `discovery:CELL:KIND`.",
         "",
         f"Run: {run or 'not named'}.",
         "",
@@ -418,7 +419,7 @@ def report(results, run, pending_lines):
     lines += ["", "## Findings", ""]
     lines += found or ["None."]
     lines += ["", "## Pending list", ""]
-    lines += [f"- {line}" for line in pending_lines] or ["Every miss has its discovery row, and every row its miss."]
+    lines += [f"- {line}" for line in pending_lines] or ["Every miss has its row, and every discovery row of a surveyed cell has its miss."]
     return "\n".join(lines) + "\n"
 
 

@@ -64,7 +64,10 @@ package imports one above it in this table. `--build DIR` puts the build folder 
 
 All simulation goes through `anark.spice`: the libngspice session, the deck templates in
 `anark/spice/decks/`, the result cache (`build/cache/CELL.CORNER.sqlite`) and the worker pool (one
-folder a worker under `build/run/`). A deck's cache key covers the content of every file it
+folder a worker under `build/run/`). A run fails on any error or warning in ngspice's output other
+than the model card's known ones. Warnings of the operating point's gmin and source stepping are
+dropped only when a stepping method then completes before the transient starts, which a
+schematic netlist with no parasitics often needs. A deck's cache key covers the content of every file it
 includes, not the file's path, so a build folder copied elsewhere keeps its hits. Each cached row
 carries a digest of its content, and a row that no longer matches is dropped and simulated again.
 
