@@ -1,18 +1,19 @@
 # Discovery survey
 
 Each cell of a flavour's kit SEQ Liberty was taken through the netlist stage, discovery and arc
-derivation (no ngspice) and compared with that Liberty: behaviour by replaying every discovered event
-through the kit's ff, latch or statetable model, storage group and clocking, pin roles, and the arc set by
-pin, related pin, timing_type and timing_sense. A difference in `when` alone is a finding, and a difference
-whose kind is not built yet is counted under its pending row. Every other difference is a miss.
+derivation (no ngspice) and compared with that Liberty: the discovered events for completeness, behaviour
+by replaying every event through the kit's ff, latch or statetable model, storage group and clocking, pin
+roles, and the arc set by pin, related pin, timing_type and timing_sense. A difference in `when` alone is a
+finding, and a difference whose kind is not built yet is counted under its pending row. Every other
+difference is a miss, and each miss must stand on the pending list as `discovery:CELL:KIND`.
 
-Run: make survey at commit 82616da, 2026-12-20.
+Run: make survey at commit a38affb, 2026-12-20.
 
 | Flavour | Kit Liberty | Cells | Discovered | Refused | Cells with misses | Seconds |
 | --- | --- | --- | --- | --- | --- | --- |
-| R | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 29.3 |
-| L | asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 25.6 |
-| SL | asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 27.1 |
+| R | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 23.3 |
+| L | asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 23.6 |
+| SL | asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 26.6 |
 
 ## RVT cells
 
@@ -171,4 +172,4 @@ Run: make survey at commit 82616da, 2026-12-20.
 
 ## Pending list
 
-Every miss has its discovery row, and every row its miss.
+Every miss has its row, and every discovery row of a surveyed cell has its miss.
