@@ -72,9 +72,10 @@ def write_text(path, text):
     return path
 
 
-def save_json(path, data):
+def save_json(path, data, announce=True):
     path = write_text(path, json.dumps(data, indent=1, sort_keys=True) + "\n")
-    print(f"wrote {path}")
+    if announce:
+        print(f"wrote {path}")
     return path
 
 

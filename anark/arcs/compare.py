@@ -684,7 +684,7 @@ def timing_arcs(cell):
     return arcs
 
 
-def _arc_table(cell, arcs, side):
+def arc_table(cell, arcs, side):
     if not isinstance(arcs, (list, tuple)):
         raise CompareError(f"{cell}: {side} timing groups must be a list, got {type(arcs).__name__}")
     table = {}
@@ -733,8 +733,8 @@ def _when_functions(cell, whens, names):
 def compare_arcs(cell_name, library_group, written):
     """Compare the kit cell's timing groups with Anark's written ones; give one line per difference."""
     cell = kit_cell(library_group, cell_name)
-    kit = _arc_table(cell_name, timing_arcs(cell), "kit")
-    ours = _arc_table(cell_name, written, "Anark's")
+    kit = arc_table(cell_name, timing_arcs(cell), "kit")
+    ours = arc_table(cell_name, written, "Anark's")
     pins = [pin.name for pin in cell.subgroups("pin")]
     lines = []
     for key in sorted(set(kit) | set(ours)):

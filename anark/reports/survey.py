@@ -1,19 +1,20 @@
 """Discovery survey of the kit's sequential cells"""
 
-import json
 import re
 import time
 from itertools import product
 
 from anark.arcs import derive
 from anark.arcs.checks import checks
-from anark.arcs.compare import CompareError, Expression, compare_behaviour, kit_cell, text_of, timing_arcs
+from anark.arcs.compare import (
+    CompareError, Expression, arc_table, compare_behaviour, format_vector, kit_cell, text_of, timing_arcs,
+)
 from anark.discover import discover
 from anark.errors import AnarkError
-from anark.files import Build, write_text
+from anark.files import Build, save_json, write_text
 from anark.formats import read_liberty
 from anark.kit import FLAVOURS, flavour_of, kit as open_kit
-from anark.netlist import read_cell, write_simulated
+from anark.netlist.stage import read_simulated, write_netlist
 from anark.pending import read_rows
 
 ASYNCHRONOUS = ("clear", "preset")
@@ -112,14 +113,6 @@ def our_arcs(discovery):
 
 # Comparison
 
-def arc_table(arcs):
-    table = {}
-    for arc in arcs:
-        key = (arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("timing_sense") or "")
-        table.setdefault(key, set()).add((arc.get("when") or "").strip())
-    return table
-
-
 def describe_arc(key):
     pin, related, timing_type, sense = key
     if pin == related:
@@ -134,9 +127,10 @@ def whens(conditions):
     return "; ".join(sorted(when or "no when" for when in conditions))
 
 
-def compare_arcs(kit_arcs, ours, roles):
+def compare_arcs(kit_arcs, ours, roles, cell="the cell"):
     """Findings, differences counted under a build row, and misses between two arc sets."""
-    kit, mine = arc_table(kit_arcs), arc_table(ours)
+    kit = {key: set(found) for key, found in arc_table(cell, kit_arcs, "kit").items()}
+    mine = {key: set(found) for key, found in arc_table(cell, ours, "Anark's").items()}
     findings, built, misses = [], [], []
     for key in sorted(set(kit) | set(mine)):
         pin, related, timing_type, sense = key
@@ -179,11 +173,7 @@ def missing_events(discovery):
     """
     inputs = discovery["inputs"]
     storage = discovery["storage"]
-    active = {}
-    for name in ASYNCHRONOUS:
-        text = storage.get(name)
-        if text:
-            active[text.lstrip("!")] = 0 if text.startswith("!") else 1
+    active = dict(our_asynchronous(discovery))
     have = {(tuple(event["before"][pin] for pin in inputs), event["state"]["IQ"], event["pin"])
             for event in discovery["events"]}
     states = {(bits, stored) for bits, stored, _ in have}
@@ -219,7 +209,7 @@ def missing_events(discovery):
 
 
 def vector_text(inputs, bits):
-    return " ".join(f"{pin}={bit}" for pin, bit in zip(inputs, bits))
+    return format_vector(dict(zip(inputs, bits)), inputs)
 
 
 def compare_cell(discovery, group):
@@ -258,7 +248,7 @@ def compare_cell(discovery, group):
 
     # Arc set
     roles = {pin: record["role"] for pin, record in discovery["pins"].items()}
-    more = compare_arcs(timing_arcs(group), our_arcs(discovery), roles)
+    more = compare_arcs(timing_arcs(group), our_arcs(discovery), roles, group.name)
     for into, found in zip((findings, built, misses), more):
         into += found
     return findings, built, misses
@@ -284,12 +274,9 @@ def survey_cell(kit, build, name, library):
     record = {"cell": name, "flavour": kit.flavour, "findings": [], "built": [], "misses": []}
     try:
         # Run the netlist stage and discovery, as the stages do
-        found = read_cell(kit.netlist, name)
-        if found.name != name:
-            raise SurveyError(f"the kit spells {name} as {found.name}")
-        write_simulated(kit.netlist, name, build.netlist(name))
-        discovery = discover(read_cell(build.netlist(name), name))
-        write_text(build.discovery(name), json.dumps(discovery, indent=1, sort_keys=True) + "\n")
+        write_netlist(kit, build, name)
+        discovery = discover(read_simulated(build, name))
+        save_json(build.discovery(name), discovery, announce=False)
 
         findings, built, misses = compare_cell(discovery, kit_cell(library, name))
     except AnarkError as error:
