@@ -91,8 +91,15 @@ signoff-full: lib
 stats: sample
 	$(ANARK) stats $(SAMPLE)
 
+# the landed build that the constraint search is compared with
+LANDED := 3561149
+
 bench: sample
-	$(ANARK) bench $(SAMPLE)
+	mkdir -p build/landed
+	git show $(LANDED):reports/bench.md > build/landed/bench.md
+	git show $(LANDED):lib/sample/$(LIBRARY).lib > build/landed/$(LIBRARY).lib
+	$(ANARK) bench $(SAMPLE) --landed-bench build/landed/bench.md --landed-lib build/landed/$(LIBRARY).lib \
+	    --log build.log --run "$(RUN)"
 
 build/cells/%/findings.full.txt: build/lib/full/cells/%.lib
 	$(ANARK) compare $* --profile full
@@ -111,7 +118,15 @@ survey-r: venv
 pending: venv
 	$(PY) -m anark.pending signoff/pending
 
-check: test survey-r sample signoff stats pending
+CHECK_STEPS := test survey-r sample signoff stats pending
+
+# each step is timed in the log, for make bench
+check:
+	@for step in $(CHECK_STEPS); do \
+	    echo "== step $$step started at $$(date +%s)"; \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "== step $$step ended at $$(date +%s)"; \
+	done
 
 clean:
 	rm -rf build

@@ -45,6 +45,9 @@ def parser():
     bench.add_argument("--workers", type=int, default=0)
     bench.add_argument("--out", default="reports/bench.md")
     bench.add_argument("--run", default="", help="a sentence naming the build that the counts come from")
+    bench.add_argument("--landed-bench", type=Path, help="the bench report of the build to compare the search with")
+    bench.add_argument("--landed-lib", type=Path, help="the sample Liberty of that build")
+    bench.add_argument("--log", type=Path, help="the make check log with its step times")
     found = commands.add_parser("findings")
     found.add_argument("cells", nargs="+")
     found.add_argument("--profile", default="full", choices=PROFILES)
@@ -104,7 +107,12 @@ def dispatch(args, kit, build):
     if command == "gate-report":
         return gate_report(build, args.cells, args.profile, args.out, args.run)
     if command == "bench":
-        return bench_report(kit, build, args.cells, args.profile, args.out, args.workers, args.run)
+        landed = None
+        if args.landed_bench or args.landed_lib or args.log:
+            if not (args.landed_bench and args.landed_lib and args.log):
+                raise AnarkError("--landed-bench, --landed-lib and --log go together")
+            landed = (args.landed_bench, args.landed_lib)
+        return bench_report(kit, build, args.cells, args.profile, args.out, args.workers, args.run, landed, args.log)
     if command == "survey":
         return run_survey(Path(build.root) / "survey", args.flavours, args.out, args.run, args.pending, args.corner)
     if command == "kit-comparison":

@@ -19,8 +19,11 @@ reviewer received the work item of the discovery survey (every sequential kit ce
 flavours, loops that hold no state, enable muxes and pass-gate inputs) with the team's plan, and
 broke it with netlists of its own, switch-level runs of the plan's rules on all 99 kit cells, short
 ngspice transients of three of its cells, and edited discovery records fed to the survey's
-comparison. Those findings are F1 to F6. The table keeps each finding with its fix and the test or
-run that covers it. Where the part is not
+comparison. Those findings are F1 to F6. A sixth reviewer received the work item of the cheaper
+constraint search (six decks a point for setup and hold, eight for pulse width, the same limits)
+with the team's plan, and broke the plan with ngspice runs of its step rules on DFFHQNx2's setup
+table and low pulses, about 390 decks, and replays of measured pushout curves. Those findings are
+G1 to G9. The table keeps each finding with its fix and the test or run that covers it. Where the part is not
 built yet, the covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
@@ -357,3 +360,72 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
        finder reads IQ as a free column and names no scan pins there.
      - ``tests/test_discover.py::test_latch_with_enable`` (expected to fail),
        ``test_scan_mux_with_the_stored_value``
+   * - G1
+     - A one-sided secant whose estimate falls where the output never switches is clamped just
+       inside the failing end step after step: setup rise at (5, 80) ps took six steps from
+       -1.178 ps to -0.928 ps and 14 decks, where halving from the same bracket takes 9.
+     - high
+     - A one-sided estimate is used only inside the bracket and is never clamped; otherwise the
+       step halves. The step also halves after two model steps in a row that did not halve the
+       bracket, and wherever the steps left are just enough for halving to close.
+     - ``tests/test_constraint.py::test_misleading_figures_still_close``,
+       ``test_trial_whose_output_never_switches_is_halved``
+   * - G2
+     - Passing pushouts are often negative (setup down to -0.059, low pulses down to -0.27), so two
+       floored figures give a zero slope, and plateaus give a slope of the wrong sign.
+     - high
+     - The one-sided secant needs both figures above 0.1 and rising toward the failing side.
+     - ``tests/test_constraint.py::test_misleading_figures_still_close`` (floored, wrong slope,
+       flat, plateau)
+   * - G3
+     - The step alone does not reach the figures: the plan's rules took 7.4 decks a setup point and
+       15.8 a low pulse point on DFFHQNx2, with the origin at 14 decks and edge points at 9.25.
+     - high
+     - Brackets are predicted more closely: the twist of the neighbouring cells inside the grid,
+       edges extended in the square root of the slew, narrower half-widths, a -30 to 50 ps origin
+       bracket, and a first pulse bracket from the clock-to-output delay. References are shared.
+       Three figures place a straddling pair by inverse quadratic interpolation.
+     - ``reports/bench.md`` from the two-core CI run; ``tests/test_constraint.py`` (brackets in
+       both orders of unequal neighbours, the twist, the edge extension)
+   * - G4
+     - The first pulse value is wrong for DFFHQNx2's low pulse, where D=0 binds at every slew; the
+       D=0 search then ran over the whole bracket up to 73.17 ps, 23 decks for one point.
+     - medium
+     - Each level starts on the value that bound at the slew before. The second value's search
+       keeps its failing deck and starts from a local bracket above the first limit, widened as
+       needed.
+     - ``tests/test_constraint.py::test_second_trial_keeps_the_larger_limit_in_both_orders``,
+       ``tests/test_constraint_points.py::test_pulse_limit_against_separate_runs``
+   * - G5
+     - At 320 ps a second-value search over the whole pulse bracket (823 ps) cannot reach 0.2 ps in
+       12 halvings, and now fails where it used to return a loose bracket silently.
+     - medium
+     - The second search starts from a local bracket, so it reaches the whole bracket only after
+       three widenings. A search still wider than 0.2 ps after 12 steps fails.
+     - ``tests/test_constraint.py::test_search_that_cannot_close_fails``
+   * - G6
+     - References do not depend on the data slew (0.031 ps spread), and high and low pulse
+       references equal the setup reference of the same capture (within 0.055 ps).
+     - low
+     - References are keyed by data pin, loaded value and clock slew, and serve setup, hold and
+       pulse width alike.
+     - ``tests/test_constraint_points.py::test_shared_reference_against_its_own_decks``
+   * - G7
+     - The plan gives no CI projection for the next four issues.
+     - medium
+     - ``make bench`` writes the plan's CI table from the run's step times and search costs, with
+       the parts not built yet at the plan's budget.
+     - ``reports/bench.md``; ``tests/test_search_report.py::test_projection_by_hand``
+   * - G8
+     - Hand-written decks 1 ps either side of a limit do not show a 0.2 ps agreement, and the pulse
+       test does not run the ordered search.
+     - low
+     - The hand-written decks run at the limit and 0.2 ps below it, and the pulse test runs D=1
+       first and settles D=0.
+     - ``tests/test_constraint_points.py``
+   * - G9
+     - The ordered pulse search gives the larger limit only to within the 0.2 ps resolution, not
+       exactly.
+     - low
+     - The guide says so.
+     - the guide's section on constraints

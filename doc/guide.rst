@@ -173,8 +173,8 @@ full bound leaves its cell out of the library.
 Constraints
 -----------
 
-Setup, hold and minimum pulse width are found by bisection, judged by the intended outcome of each
-trial.
+Setup, hold and minimum pulse width are found by a bracketed search, judged by the intended
+outcome of each trial.
 
 .. list-table::
    :header-rows: 1
@@ -196,22 +196,70 @@ trial.
      - the output reaches the new value, no more than 10% later after the active edge than with a
        wide pulse
 
-Both ends of the bracket are simulated first. The first point of a table starts from the full
-bracket (-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the clock-to-output
-delay). Every other point starts from a narrow bracket around the limit that its measured
-neighbours predict. Where both ends agree, the bracket moves past the agreeing end, twice as wide
-each time and at the third move to the end of the full bracket, and the search fails when both
-ends of the full bracket agree. A search stops at 0.2 ps or after 12 bisection steps, and it fails when the low end of a bracket
-works and the high end does not. A hold is searched with the clock loading the other value; the
-trial in which the output keeps its value is run once at that limit and searched upward only where
-it fails there. Each trial starts from a state set by the discovered path and stops 300 ps after
+The arrival of a trial that changes the output is compared with the clock-to-output arrival of
+the same capture (the same loaded value and clock slew) with the data settled 500 ps before the
+clock edge. A data edge that far from the clock edge does not reach the output, so this reference
+is run once for each loaded value and clock slew and serves setup, hold and pulse width alike. On
+DFFHQNx2 at a 20 ps clock slew, the shared reference lies within 0.05 ps of the same capture's
+own deck at a 320 ps data slew and of a wide pulse of either level (the test of shared references
+in ``make test``).
+
+Each trial also gives a figure where the output's shape allows one: the pushout over its 10%
+bound where the output changes, and the largest excursion over its 10% bound where it keeps its
+value. A trial works at a figure of 1 or less. An output that never switches, or ends at the wrong
+rail, gives no figure.
+
+Both ends of the bracket are simulated first. Where both ends agree, the bracket moves past the
+agreeing end, twice as wide each time and at the third move to the end of the full bracket
+(-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the clock-to-output delay).
+The search fails when both ends of the full bracket agree, and when a lower value works and a
+higher one does not. Each step then places its trial as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures known
+     - Trial
+   * - both ends and a third point
+     - a pair 0.096 ps either side of the inverse quadratic estimate of figure 1, on the logarithm
+       of the figure
+   * - both ends
+     - the regula falsi estimate on the same scale, with an end kept twice in a row counted at
+       half its weight (the Illinois rule)
+   * - two passing values, none on the failing side
+     - the secant through them, where both figures exceed 0.1 and it falls inside the bracket
+   * - otherwise
+     - the midpoint
+
+An estimate within 0.19 ps of an end is tried 0.19 ps from that end, so that a right estimate
+closes the bracket. The step halves instead where two model steps in a row did not halve the
+bracket, and where the steps left are just enough for halving to reach 0.2 ps. A search stops at
+0.2 ps, and one that is still wider after 12 steps fails.
+
+The first point of a setup or hold table starts from -30 ps to 50 ps, and the first pulse point
+from a quarter of the clock-to-output delay to all of it. Every other point starts from a bracket
+around the limit that its measured neighbours predict. Inside the grid, the three neighbours give
+a parallelogram, corrected by the twist of the neighbouring cells, scaled to this cell's step in
+the square root of the slew. Along an edge, the limits before it are extended straight in the
+square root of the slew. The half-widths were set from the limits of the sample build at commit
+3561149: 0.75 ps plus 0.5% of the slew step inside the grid, and 2 to 3.5 ps plus up to 10% of the
+slew step along an edge and for pulses.
+
+A hold is searched with the clock loading the other value. The trial in which the output keeps its
+value is run once at that limit, and searched upward only where it fails there. A pulse width is
+searched on the data value that bound at the slew before (D=1 at the first slew), and the other
+value is run once at that limit and searched upward only where it fails there. Both orders give the
+larger of the two limits to within 0.2 ps, as long as each trial's outcome changes once with the
+separation, which is the search's own premise.
+
+Each trial starts from a state set by the discovered path and stops 300 ps after
 its last input edge. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
 uses 5, 20, 80, 200 and 320 ps on both axes. The point at 200 ps is the midpoint of the last
 interval, because hold bends most there. The full profile uses the kit's constraint index. Limits
 are written to 0.01 ps, since the search resolves 0.2 ps.
 
 The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120),
-(140, 260) and (250, 250) ps and bisects each of them directly by the same criterion, from a 10 ps bracket
+(140, 260) and (250, 250) ps and searches each of them directly by the same criterion, from a 10 ps bracket
 around the table's value that widens as above where its ends agree. A difference over 3 ps
 fails the gate, which leaves the cell out of the library and fails ``make``.
 

@@ -1,11 +1,14 @@
 """Constraint search and its criteria"""
 
+import math
+
 import numpy
 import pytest
 
 from anark.arcs import ArcError
 from anark.timing.constraint import (
-    STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, run_searches,
+    RESOLUTION, STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, along, predicted, run_searches,
+    settle,
 )
 from anark.testbench.stimulus import PS, Placed, placed_points
 
@@ -27,16 +30,27 @@ class FakePool:
 
 
 class FakeCell:
-    def __init__(self, limit):
+    """A cell whose trial works from its limit up, with a pushout figure where shape says so."""
+
+    def __init__(self, limit, shape=None):
         self.limit = limit
+        self.shape = shape
 
     def judge(self, trial, result, reference=None):
-        return Outcome(result >= self.limit)
+        figure = self.shape(result - self.limit) if self.shape else None
+        return Outcome(result >= self.limit, figure=figure)
 
 
-def search(limit, low, high, full=None):
+def pushout(offset):
+    """A steep pushout near the limit, with no figure 2 ps below it where the output never switches."""
+    if offset < -2 * PS:
+        return None
+    return 1.0 - 0.4 * offset / PS + 0.05 * (offset / PS) ** 2 if offset < 0 else math.exp(-0.35 * offset / PS)
+
+
+def search(limit, low, high, full=None, shape=None):
     found = Search(("case",), FakeTrial, low, high, full or (low, high))
-    run_searches(FakePool(), FakeCell(limit), [found])
+    run_searches(FakePool(), FakeCell(limit, shape), [found])
     return found
 
 
@@ -48,12 +62,43 @@ def test_bisection_finds_the_limit():
     assert found.passing - found.failing <= 0.2 * PS
 
 
-def test_step_count_is_never_exceeded():
-    print("search: a wide bracket stops after its step count")
-    found = search(1.0 * PS, -1e6 * PS, 1e6 * PS)
-    assert found.steps == STEPS
-    assert found.trials == STEPS + 2
-    assert found.passing - found.failing > 0.2 * PS
+def test_search_that_cannot_close_fails():
+    print("search: a bracket too wide to close to 0.2 ps in 12 steps is an error")
+    with pytest.raises(SearchError, match="still wider"):
+        search(1.0 * PS, -1e6 * PS, 1e6 * PS)
+
+
+@pytest.mark.parametrize("limit", [3.37 * PS, -3.37 * PS, 7.9 * PS])
+def test_trial_whose_output_never_switches_is_halved(limit):
+    print(f"search: no figure on either side, limit {limit / PS:g} ps, found by halving")
+    found = search(limit, -8 * PS, 8 * PS)
+    assert 0 <= found.passing - limit <= RESOLUTION
+    assert found.steps == math.ceil(math.log2(16 / 0.2))
+
+
+@pytest.mark.parametrize("limit", [3.37 * PS, -3.37 * PS, 0.61 * PS, 1.7 * PS])
+def test_figures_close_faster_than_halving(limit):
+    print(f"search: a pushout figure steers the steps to the limit at {limit / PS:g} ps")
+    found = search(limit, -4 * PS, 6 * PS, shape=pushout)
+    halved = search(limit, -4 * PS, 6 * PS)
+    print(f"search: {found.trials} trials with figures, {halved.trials} by halving")
+    assert 0 <= found.passing - limit <= RESOLUTION
+    assert found.passing - found.failing <= RESOLUTION
+    assert found.trials < halved.trials
+
+
+@pytest.mark.parametrize("shape", [
+    lambda offset: 0.5 if offset >= 0 else 2.0,
+    lambda offset: 0.0 if offset >= 0 else None,
+    lambda offset: (0.02 + 1e-4 * offset / PS) if offset >= 0 else None,
+    lambda offset: 1.0 + 1e-3 * offset / PS if offset < 0 else 1.0 - 1e-3 * offset / PS,
+], ids=["flat both sides", "floored", "wrong slope", "plateau at the bound"])
+def test_misleading_figures_still_close(shape):
+    print("search: figures that mislead the steps still close within the step count")
+    for limit in (2.91 * PS, -6.3 * PS):
+        found = search(limit, -8 * PS, 8 * PS, shape=shape)
+        assert 0 <= found.passing - limit <= RESOLUTION
+        assert found.steps <= STEPS
 
 
 @pytest.mark.parametrize("limit", [-500 * PS, 500 * PS])
@@ -253,19 +298,72 @@ class Scenario:
 class TwoLimits:
     def __init__(self, change, keep):
         self.limits = {"change": change, "keep": keep}
+        self.runs = []
 
     def judge(self, trial, result, reference=None):
         kind, value = result
+        self.runs.append((kind, value))
         return Outcome(value >= self.limits[kind])
 
 
 @pytest.mark.parametrize("change,keep", [(10 * PS, 5 * PS), (5 * PS, 10 * PS)])
-def test_hold_keeps_the_larger_limit_in_both_orders(change, keep):
-    print(f"hold: loading the other value needs {change / PS:g} ps, keeping needs {keep / PS:g} ps")
-    from anark.timing.constraint import settle_holds
-
+def test_second_trial_keeps_the_larger_limit_in_both_orders(change, keep):
+    print(f"settle: the first trial needs {change / PS:g} ps, the second {keep / PS:g} ps")
     cell = TwoLimits(change, keep)
     search = Search(("hold",), lambda value: Scenario("change", value), -100 * PS, 100 * PS, (-100 * PS, 100 * PS))
     run_searches(FakePool(), cell, [search])
-    settle_holds(FakePool(), cell, [(search, lambda value: Scenario("keep", value))])
-    assert max(change, keep) <= search.passing <= max(change, keep) + 0.2 * PS
+    settle(FakePool(), cell, [(search, lambda value: Scenario("keep", value), None, 2 * PS)])
+    assert max(change, keep) <= search.passing <= max(change, keep) + RESOLUTION
+    seconds = [value for kind, value in cell.runs if kind == "keep"]
+    firsts = [value for kind, value in cell.runs if kind == "change"]
+    print(f"settle: {len(firsts)} first trials, {len(seconds)} second trials")
+    assert min(seconds) >= change, "the second trial runs only where the first works"
+    if keep <= change:
+        assert len(seconds) == 1, "a second trial that works at the first limit is run once"
+
+
+def test_straddle_that_is_not_monotonic_fails():
+    print("search: a straddled pair whose lower value works and upper fails is refused")
+    found = Search(("case",), FakeTrial, -1 * PS, 1 * PS, (-1 * PS, 1 * PS))
+    found.state, found.failing, found.passing, found.last = "step", -1 * PS, 1 * PS, 2
+    found.record(-0.1 * PS, True, 0.9)
+    found.record(0.1 * PS, False, 1.1)
+    with pytest.raises(SearchError, match="not monotonic"):
+        found.advance()
+
+
+# predicted brackets
+
+SLEWS = [5 * PS, 20 * PS, 80 * PS, 200 * PS]
+
+
+@pytest.mark.parametrize("left,below", [(10 * PS, 4 * PS), (4 * PS, 10 * PS)])
+def test_inner_bracket_in_both_orders_of_unequal_neighbours(left, below):
+    print(f"predict: neighbours {left / PS:g} and {below / PS:g} ps around a corner of 1 ps")
+    limits = {(0, 0): 1 * PS, (1, 0): left, (0, 1): below}
+    low, high = predicted(limits, SLEWS, SLEWS, 1, 1)
+    centre = left + below - 1 * PS
+    assert (low + high) / 2 == pytest.approx(centre)
+    assert high - low == pytest.approx(2 * (0.75 * PS + 0.005 * 15 * PS))
+
+
+def test_inner_bracket_follows_the_twist_of_its_neighbours():
+    print("predict: a twist in the cell before carries over, scaled to the slew step")
+    limits = {(a, b): (a + b) * PS for a in range(3) for b in range(2)}
+    limits[(1, 1)] += 1 * PS
+    low, high = predicted(limits, SLEWS, SLEWS, 2, 1)
+    root = [math.sqrt(slew) for slew in SLEWS]
+    twist = 1 * PS * (root[2] - root[1]) / (root[1] - root[0])
+    plain = limits[(1, 1)] + limits[(2, 0)] - limits[(1, 0)]
+    assert (low + high) / 2 == pytest.approx(plain + twist)
+
+
+@pytest.mark.parametrize("values", [[10 * PS, 6 * PS], [6 * PS, 10 * PS]])
+def test_edge_bracket_extends_in_root_slew(values):
+    print(f"predict: an edge line {[round(value / PS) for value in values]} ps extended to 80 ps")
+    low, high = along(values, SLEWS)
+    root = [math.sqrt(slew) for slew in SLEWS]
+    expected = values[1] + (values[1] - values[0]) * (root[2] - root[1]) / (root[1] - root[0])
+    assert (low + high) / 2 == pytest.approx(expected)
+    low, high = along(values[:1], SLEWS)
+    assert (low + high) / 2 == pytest.approx(values[0])

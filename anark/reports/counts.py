@@ -5,6 +5,7 @@ import time
 
 from anark import __version__
 from anark.files import StageFileError, load_json, write_text
+from anark.reports.search import search_sections
 from anark.timing.bench_run import speedup
 
 STAGE_FILES = ("arcs", "tables", "constraints", "gate")
@@ -93,9 +94,11 @@ def gate_report(build, cells, profile, out, run=""):
     return 0
 
 
-def bench_report(kit, build, cells, profile, out, workers=0, run=""):
+def bench_report(kit, build, cells, profile, out, workers=0, run="", landed=None, log=None):
+    """landed is (bench report, Liberty) of the build that the constraint search is compared with."""
     rows = kind_rows(build, cells, profile)
     cores = len(os.sched_getaffinity(0))
+    search = search_sections(build, cells, profile, *landed, log, cores) if landed else []
     measured = speedup(kit, build, cells[0], workers or cores, build.root / "bench")
     lines = [
         "# Benchmark",
@@ -113,6 +116,8 @@ def bench_report(kit, build, cells, profile, out, workers=0, run=""):
     for result in measured["runs"]:
         lines.append(f"| {result['workers']} | {measured['decks']} | {result['wall']:.1f} | {result['core']:.1f} |"
                      f" {measured['runs'][0]['wall'] / result['wall']:.2f} | {result['hits']} of {measured['decks']} |")
+    if search:
+        lines += [""] + search
     write_report(out, lines)
     return 0
 

@@ -1,5 +1,6 @@
-"""Setup, hold and pulse width by bisection"""
+"""Setup, hold and pulse width by bracketed search"""
 
+import math
 from dataclasses import dataclass, field
 
 import numpy
@@ -17,6 +18,12 @@ GLITCH = 0.10
 RESOLUTION = 0.2 * PS
 STEPS = 12
 EXTENSIONS = 3
+
+# figures below this share of their bound are numerical noise
+FLOOR = 0.01
+SIDE_FLOOR = 0.1
+CONFIDENT = 1.0 * PS
+STRADDLE = 0.48 * RESOLUTION
 
 
 class SearchError(AnarkError):
@@ -70,6 +77,7 @@ class Outcome:
     works: bool
     arrival: float = None
     reason: str = ""
+    figure: float = None
 
 
 def unsupported(discovery):
@@ -207,9 +215,16 @@ class Constraints:
         return {pin: Trace(time, numpy.asarray(result.vectors[f"v({node(pin)})"])) for pin in trial.outputs}
 
     def judge(self, trial, result, reference=None):
+        """Whether the trial works, with its figure where the output's shape allows one.
+
+        The figure is the pushout over its 10% bound for an output that changes, and the largest
+        excursion over its 10% bound for one that keeps its value, so a trial works at a figure
+        of 1 or less."""
         vdd = self.bench.corner.vdd
         traces = self.traces(trial, result)
         arrivals = []
+        figures = []
+        failure = None
         for output in trial.outputs:
             trace = traces[output]
             response = trial.expected[output]
@@ -220,38 +235,65 @@ class Constraints:
                 rail = 0.0 if response == "rise" else vdd
             if abs(pre - rail) > GLITCH * vdd:
                 raise ArcError(f"{trial.deck.name}: {output} is {pre:.3f} V before the trial, not at its rail")
-            end = trace.at(trial.stop)
             if response == "still":
                 low, high = trace.span(trial.start, trial.stop)
-                if max(abs(low - rail), abs(high - rail)) > GLITCH * vdd:
-                    return Outcome(False, reason=f"{output} moved to {low:.3f}..{high:.3f} V")
+                excursion = max(abs(low - rail), abs(high - rail))
+                figures.append(excursion / (GLITCH * vdd))
+                if excursion > GLITCH * vdd and failure is None:
+                    failure = f"{output} moved to {low:.3f}..{high:.3f} V"
                 continue
-            final = vdd - rail
-            if abs(end - final) > GLITCH * vdd:
-                return Outcome(False, reason=f"{output} ended at {end:.3f} V")
-            crossed = trace.crossing(self.bench.level(self.bench.thresholds.delay), response, trial.start)
-            if crossed is None:
-                return Outcome(False, reason=f"{output} never crossed")
-            near_level = final - GLITCH * vdd if response == "rise" else final + GLITCH * vdd
-            settled = trace.crossing(near_level, response, crossed)
-            if settled is None:
-                return Outcome(False, reason=f"{output} never settled")
-            # the span starts on the band edge itself, so allow for rounding there
-            low, high = trace.span(settled, trial.stop)
-            if max(abs(low - final), abs(high - final)) > GLITCH * vdd + 1e-6:
-                return Outcome(False, reason=f"{output} left its new rail, {low:.3f}..{high:.3f} V")
-            arrivals.append(crossed - trial.launch)
+            reason, arrival = self._change(output, trace, trial, response, rail)
+            if reason:
+                return Outcome(False, reason=reason)
+            arrivals.append(arrival)
         arrival = max(arrivals) if arrivals else None
-        if reference is not None and arrival is not None and arrival > (1 + PUSHOUT) * reference:
-            return Outcome(False, arrival, f"arrival {arrival / PS:.2f} ps against {reference / PS:.2f} ps")
-        return Outcome(True, arrival)
+        if arrival is not None:
+            if reference is None:
+                figures = None
+            else:
+                figures.append((arrival / reference - 1) / PUSHOUT)
+                if arrival > (1 + PUSHOUT) * reference and failure is None:
+                    failure = f"arrival {arrival / PS:.2f} ps against {reference / PS:.2f} ps"
+        figure = max(figures) if figures else None
+        return Outcome(failure is None, arrival, failure or "", figure)
+
+    def _change(self, output, trace, trial, response, rail):
+        """Why an output that must change did not, or its arrival from the launching edge."""
+        vdd = self.bench.corner.vdd
+        final = vdd - rail
+        end = trace.at(trial.stop)
+        if abs(end - final) > GLITCH * vdd:
+            return f"{output} ended at {end:.3f} V", None
+        crossed = trace.crossing(self.bench.level(self.bench.thresholds.delay), response, trial.start)
+        if crossed is None:
+            return f"{output} never crossed", None
+        near_level = final - GLITCH * vdd if response == "rise" else final + GLITCH * vdd
+        settled = trace.crossing(near_level, response, crossed)
+        if settled is None:
+            return f"{output} never settled", None
+        # the span starts on the band edge itself, so allow for rounding there
+        low, high = trace.span(settled, trial.stop)
+        if max(abs(low - final), abs(high - final)) > GLITCH * vdd + 1e-6:
+            return f"{output} left its new rail, {low:.3f}..{high:.3f} V", None
+        return "", crossed - trial.launch
+
+
+def level(figure):
+    """Logarithm of a figure, floored at the pushout's numerical noise; the limit is at 0."""
+    return math.log(max(figure, FLOOR))
+
+
+def halvings(width):
+    return max(0, math.ceil(math.log2(width / RESOLUTION)))
 
 
 @dataclass
 class Search:
-    """Bisection for the least passing value of one constraint point.
+    """Bracketed search for the least passing value of one constraint point.
 
-    make(value) gives one trial or a list of trials, and the value passes when every trial works."""
+    make(value) gives one trial or a list of trials, and the value passes when every trial works.
+    Each step places its trial where the figures of the bracket's ends say the limit lies, and
+    halves where they cannot say or where halving is needed to close within the step count."""
     key: tuple
     make: object
     low: float
@@ -265,17 +307,116 @@ class Search:
     failing: float = None
     state: str = "ends"
     history: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+    kept: list = field(default_factory=list)
+    last: int = 0
+    modelled: bool = False
+    slow: int = 0
+    second: bool = False
 
     def pending(self):
         if self.state == "ends":
             return [value for value in (self.low, self.high) if value not in dict(self.history)]
-        if self.state == "bisect":
-            return [(self.failing + self.passing) / 2]
+        if self.state == "step":
+            values = self.place()
+            self.last = len(values)
+            return values
         return []
 
-    def record(self, value, works):
+    def record(self, value, works, figure=None):
         self.history.append((value, works))
+        self.figures[value] = figure
         self.trials += 1
+
+    # placement
+
+    def estimate(self):
+        """Where the figure reaches its bound, and what the estimate rests on: curved, secant, side or None."""
+        failing, passing = self.figures.get(self.failing), self.figures.get(self.passing)
+        if failing is not None and passing is not None and failing > 1 >= passing:
+            # the Illinois rule: an end kept again and again counts half as much each time
+            high, low = level(failing), level(passing)
+            run = 0
+            for end in reversed(self.kept):
+                if end != self.kept[-1]:
+                    break
+                run += 1
+            if run >= 2:
+                if self.kept[-1] == "failing":
+                    high /= 2 ** (run - 1)
+                else:
+                    low /= 2 ** (run - 1)
+            if high > low:
+                secant = self.failing + (self.passing - self.failing) * high / (high - low)
+                curved = self.curved()
+                if curved is not None and self.failing < curved < self.passing:
+                    return curved, "curved"
+                return secant, "secant"
+        for side in ("passing", "failing"):
+            near = self.passing if side == "passing" else self.failing
+            known = sorted(
+                ((value, figure) for value, figure in self.figures.items()
+                 if figure is not None and (value >= self.passing if side == "passing" else value <= self.failing)),
+                key=lambda item: abs(item[0] - near),
+            )
+            if len(known) < 2:
+                continue
+            (first, first_figure), (second, second_figure) = known[:2]
+            if min(first_figure, second_figure) <= SIDE_FLOOR:
+                continue
+            rise = level(first_figure) - level(second_figure)
+            if (second - first) * rise > 0:
+                return first - level(first_figure) * (second - first) / (level(second_figure) - level(first_figure)), "side"
+        return None, None
+
+    def curved(self):
+        """Inverse quadratic interpolation through both ends and the nearest third figure, or None."""
+        others = [(abs(value - (self.failing + self.passing) / 2), value) for value, figure in self.figures.items()
+                  if figure is not None and figure > FLOOR and value not in (self.failing, self.passing)]
+        if not others or self.figures[self.passing] <= FLOOR:
+            return None
+        third = min(others)[1]
+        points = [(value, level(self.figures[value])) for value in (self.failing, self.passing, third)]
+        levels = [y for _, y in points]
+        if len(set(levels)) < 3:
+            return None
+        found = 0.0
+        for i, (x, y) in enumerate(points):
+            term = x
+            for j, (_, other) in enumerate(points):
+                if j != i:
+                    term *= -other / (y - other)
+            found += term
+        return found
+
+    def place(self):
+        width = self.passing - self.failing
+        middle = (self.failing + self.passing) / 2
+        self.modelled = False
+        if width <= 2 * RESOLUTION or halvings(width) >= STEPS - self.steps or self.slow >= 2:
+            return [middle]
+        guess, source = self.estimate()
+        inside = RESOLUTION / 4
+        if guess is None or source == "side" and not self.failing + inside <= guess <= self.passing - inside:
+            return [middle]
+        self.modelled = True
+        if source == "side":
+            return [guess]
+        guess = min(max(guess, self.failing + inside), self.passing - inside)
+
+        # close on an end that lies within reach of the estimate
+        reach = 0.95 * RESOLUTION
+        if self.passing - guess <= reach:
+            return [max(self.passing - reach, guess - STRADDLE)]
+        if guess - self.failing <= reach:
+            return [min(self.failing + reach, guess + STRADDLE)]
+
+        # straddle an estimate that three figures agree on
+        if source == "curved" and halvings(width) + 1 < STEPS - self.steps:
+            return [guess - STRADDLE, guess + STRADDLE]
+        return [guess]
+
+    # progress
 
     def advance(self):
         seen = dict(self.history)
@@ -288,7 +429,7 @@ class Search:
                 )
             if high and not low:
                 self.failing, self.passing = self.low, self.high
-                self.state = "bisect"
+                self.state = "step"
             elif (self.low > self.full[0] if low else self.high < self.full[1]):
                 # move past the agreeing end, twice as wide each time and at last to the full bracket
                 self.extensions += 1
@@ -302,15 +443,30 @@ class Search:
             else:
                 verdict = "pass" if high else "fail"
                 raise SearchError(f"{self.key}: both ends of [{self.low / PS:.4g}, {self.high / PS:.4g}] ps {verdict}")
-        elif self.state == "bisect":
-            value, works = self.history[-1]
-            self.steps += 1
-            if works:
-                self.passing = value
-            else:
-                self.failing = value
-        if self.state == "bisect" and (self.passing - self.failing <= RESOLUTION or self.steps >= STEPS):
+        elif self.state == "step":
+            placed = self.history[-self.last:]
+            before = self.passing - self.failing
+            self.steps += len(placed)
+            passing = [value for value, works in placed if works]
+            failing = [value for value, works in placed if not works]
+            if passing and failing and min(passing) < max(failing):
+                raise SearchError(f"{self.key}: {min(passing) / PS:.4g} ps works but {max(failing) / PS:.4g} ps does not,"
+                                  " so the trial is not monotonic in this bracket")
+            if passing:
+                self.passing = min(passing)
+            if failing:
+                self.failing = max(failing)
+            self.kept.append("failing" if passing and not failing else "passing" if failing and not passing else "")
+            # halve next where two placed steps in a row did not halve the bracket
+            if not self.modelled:
+                self.slow = 0
+            elif self.passing - self.failing > before / 2:
+                self.slow += 1
+        if self.state == "step" and self.passing - self.failing <= RESOLUTION:
             self.state = "done"
+        elif self.state == "step" and self.steps >= STEPS:
+            raise SearchError(f"{self.key}: [{self.failing / PS:.4g}, {self.passing / PS:.4g}] ps is still wider than"
+                              f" {RESOLUTION / PS:g} ps after {STEPS} steps")
 
 
 def listed(item):
@@ -331,11 +487,10 @@ def run_searches(pool, constraints, searches):
                 jobs.append((search, value, trials, references))
         results = iter(pool.run([trial.deck for _, _, trials, _ in jobs for trial in trials]))
         for search, value, trials, references in jobs:
-            works = True
-            for trial, reference in zip(trials, references):
-                outcome = constraints.judge(trial, next(results), reference)
-                works = works and outcome.works
-            search.record(value, works)
+            outcomes = [constraints.judge(trial, next(results), reference) for trial, reference in zip(trials, references)]
+            figures = [outcome.figure for outcome in outcomes]
+            figure = None if None in figures else max(figures)
+            search.record(value, all(outcome.works for outcome in outcomes), figure)
         for search in active:
             search.advance()
         active = [search for search in active if search.state != "done"]
@@ -363,24 +518,57 @@ def references(pool, constraints, makes):
 # tables
 
 FULL_BRACKET = (-250 * PS, 450 * PS)
+ORIGIN_BRACKET = (-30 * PS, 50 * PS)
 LONG_SEPARATION = 500 * PS
 LOW_WIDTH = 1 * PS
+REFERENCE_SLEW = REACH_SLEW
 
 
-def near(value, moved):
-    width = 3 * PS + 0.12 * moved
+# half-widths of predicted brackets, in ps and in shares of the slew step, by the points behind
+EDGE_WIDTHS = {1: (2.0, 0.10), 2: (3.0, 0.05), 3: (1.5, 0.02)}
+PULSE_WIDTHS = {1: (3.0, 0.10), 2: (0.0, 0.15), 3: (1.0, 0.02)}
+INNER_WIDTH = (0.75, 0.005)
+
+
+def along(values, slews, widths=EDGE_WIDTHS):
+    """A bracket for the next limit of a line of limits, from the ones before it.
+
+    Limits along an edge of the grid run close to straight in the square root of the slew, so
+    from the second point on the line is extended in that measure."""
+    k = len(values)
+    moved = slews[k] - slews[k - 1]
+    fixed, share = widths[min(k, 3)]
+    width = fixed * PS + share * moved
+    if k == 1:
+        value = values[0]
+    else:
+        root = [math.sqrt(slew) for slew in slews[:k + 1]]
+        value = values[-1] + (values[-1] - values[-2]) * (root[k] - root[k - 1]) / (root[k - 1] - root[k - 2])
     return (value - width, value + width)
 
 
 def predicted(limits, slews_1, slews_2, i, j):
-    """A bracket around the limit that the measured neighbours predict."""
+    """A bracket around the limit that the measured neighbours predict.
+
+    Inside the grid the three neighbours give a parallelogram, corrected by the twist of the
+    neighbouring cells scaled to this cell's slew step in the square root of the slew."""
     if i > 0 and j > 0:
         value = limits[(i - 1, j)] + limits[(i, j - 1)] - limits[(i - 1, j - 1)]
-        width = 1.5 * PS + 0.035 * max(slews_1[i] - slews_1[i - 1], slews_2[j] - slews_2[j - 1])
+        twists = []
+        for (a, b), slews, k in (((i - 1, j), slews_1, i), ((i, j - 1), slews_2, j)):
+            corners = [(a, b), (a - 1, b), (a, b - 1), (a - 1, b - 1)]
+            if k >= 2 and all(corner in limits for corner in corners):
+                root = [math.sqrt(slew) for slew in slews]
+                twist = limits[(a, b)] - limits[(a - 1, b)] - limits[(a, b - 1)] + limits[(a - 1, b - 1)]
+                twists.append(twist * (root[k] - root[k - 1]) / (root[k - 1] - root[k - 2]))
+        if twists:
+            value += sum(twists) / len(twists)
+        fixed, share = INNER_WIDTH
+        width = fixed * PS + share * max(slews_1[i] - slews_1[i - 1], slews_2[j] - slews_2[j - 1])
         return (value - width, value + width)
     if i > 0:
-        return near(limits[(i - 1, j)], slews_1[i] - slews_1[i - 1])
-    return near(limits[(i, j - 1)], slews_2[j] - slews_2[j - 1])
+        return along([limits[(a, 0)] for a in range(i)], slews_1)
+    return along([limits[(0, b)] for b in range(j)], slews_2)
 
 
 def constraint_kinds(constraints):
@@ -393,6 +581,11 @@ def constraint_kinds(constraints):
     return kinds
 
 
+def loaded(check, edge):
+    """The value that the clock edge loads in a setup or hold trial that changes the output."""
+    return int(edge == "rise") if check == "setup" else int(edge == "fall")
+
+
 def make_trial(constraints, check, pin, edge, constrained, related, keep=False):
     """Trials of one point; a hold is searched with the clock loading the other value."""
     if check == "hold":
@@ -402,34 +595,50 @@ def make_trial(constraints, check, pin, edge, constrained, related, keep=False):
     return lambda value: constraints.setup(pin, edge, constrained, related, value)
 
 
-def settle_holds(pool, constraints, pairs):
-    """Raise each hold limit to where the output that keeps its value also holds.
+def settle(pool, constraints, pairs):
+    """Raise each limit to where a second trial also works.
 
-    pairs holds (search, keep) with keep(value) the trial in which the output keeps its value. The
-    search has found the limit where the clock loads the other value, and one more deck at that
-    limit tells whether the keeping trial binds; only then is it searched, from that limit up."""
+    pairs holds (search, make, reference, width). The second trial runs once at the search's limit,
+    and only where it fails there is it searched, from that limit up, since the first trial works
+    everywhere above its own limit."""
     if not pairs:
         return
-    trials = [keep(search.passing) for search, keep in pairs]
+    trials = [make(search.passing) for search, make, _, _ in pairs]
     results = pool.run([trial.deck for trial in trials])
-    binding = []
-    for (search, keep), trial, result in zip(pairs, trials, results):
-        search.trials += 1
-        if not constraints.judge(trial, result).works:
-            binding.append((search, Search(search.key, keep, search.passing, search.full[1], search.full)))
-    run_searches(pool, constraints, [extra for _, extra in binding])
-    for search, extra in binding:
+    extras = []
+    for (search, make, reference, width), trial, result in zip(pairs, trials, results):
+        outcome = constraints.judge(trial, result, reference)
+        if outcome.works:
+            search.trials += 1
+            continue
+        extra = Search(search.key + ("second",), make, search.passing, search.passing + width,
+                       (search.passing, search.full[1]), reference=reference)
+        extra.record(search.passing, False, outcome.figure)
+        extras.append((search, extra))
+    run_searches(pool, constraints, [extra for _, extra in extras])
+    for search, extra in extras:
         search.passing = extra.passing
         search.trials += extra.trials
+        search.second = True
 
 
-def point_references(pool, constraints, points):
-    """Long-separation arrivals for every point, keyed like the points."""
-    keys = list(points)
-    makes = []
-    for pin, check, edge, constrained, related in keys:
-        make = make_trial(constraints, check, pin, edge, constrained, related)
-        makes.append(lambda make=make: make(LONG_SEPARATION))
+def settle_holds(pool, constraints, searches):
+    """Raise each hold limit to where the output that keeps its value also holds."""
+    settle(pool, constraints, [
+        (search, make_trial(constraints, "hold", search.key[0], search.key[2], *search.key[3:5], keep=True),
+         None, 2 * PS)
+        for search in searches
+    ])
+
+
+def capture_references(pool, constraints, keys):
+    """The clock-to-output arrival of each capture with the data long settled, keyed by (pin, value, slew).
+
+    A data edge 500 ps away from the clock edge does not reach the output, so one reference serves
+    every data slew, and setup, hold and pulse width trials that load the same value."""
+    keys = sorted(set(keys))
+    makes = [lambda pin=pin, value=value, slew=slew: constraints.setup(
+        pin, "rise" if value else "fall", REFERENCE_SLEW, slew, LONG_SEPARATION) for pin, value, slew in keys]
     return dict(zip(keys, references(pool, constraints, makes)))
 
 
@@ -438,11 +647,9 @@ def grid_tables(pool, constraints, index_1, index_2):
     slews_1 = [value * PS for value in index_1]
     slews_2 = [value * PS for value in index_2]
     kinds = constraint_kinds(constraints)
-    points = {
-        (pin, check, edge, constrained, related): None
-        for pin, _, check, edge in kinds for constrained in slews_1 for related in slews_2
-    }
-    refs = point_references(pool, constraints, points)
+    refs = capture_references(pool, constraints, [
+        (pin, loaded(check, edge), related) for pin, _, check, edge in kinds for related in slews_2
+    ])
     limits = {}
     searches = []
     for wave in range(len(slews_1) + len(slews_2) - 1):
@@ -457,18 +664,15 @@ def grid_tables(pool, constraints, index_1, index_2):
                 if i or j:
                     known = {
                         (a, b): limits[(pin, check, edge, slews_1[a], slews_2[b])]
-                        for a in range(i + 1) for b in range(j + 1) if (a, b) != (i, j) and (a + b) >= i + j - 2
+                        for a in range(i + 1) for b in range(j + 1) if (a, b) != (i, j)
                     }
                     bracket = predicted(known, slews_1, slews_2, i, j)
                 else:
-                    bracket = FULL_BRACKET
+                    bracket = ORIGIN_BRACKET
                 make = make_trial(constraints, check, pin, edge, constrained, related)
-                batch.append(Search(key, make, *bracket, FULL_BRACKET, reference=refs.get(key)))
+                batch.append(Search(key, make, *bracket, FULL_BRACKET, reference=refs[(pin, loaded(check, edge), related)]))
         run_searches(pool, constraints, batch)
-        settle_holds(pool, constraints, [
-            (search, make_trial(constraints, "hold", search.key[0], search.key[2], *search.key[3:], keep=True))
-            for search in batch if search.key[1] == "hold"
-        ])
+        settle_holds(pool, constraints, [search for search in batch if search.key[1] == "hold"])
         for search in batch:
             limits[search.key] = search.passing
         searches += batch
@@ -493,39 +697,49 @@ def merge_edges(tables, index_1, index_2, clock):
 
 
 def pulse_tables(pool, constraints, index):
-    """min_pulse_width of the clock, high and low, over its slew, loading either data value."""
+    """min_pulse_width of the clock, high and low, over its slew, loading either data value.
+
+    Each point is searched on the data value that bound at the slew before, and the other value
+    is run at that limit and searched from there only where it fails."""
     data = constraints.data[0]
     slews = [value * PS for value in index]
-    keys = [(level, slew) for level in (1, 0) for slew in slews]
-
-    def maker(level, slew):
-        return lambda width: [constraints.pulse(level, slew, width, data, new) for new in (1, 0)]
-
-    makes = [
-        (lambda make=maker(level, slew), slew=slew: make(slew / 0.8 + LONG_SEPARATION))
-        for level, slew in keys
-    ]
-    refs = dict(zip(keys, references(pool, constraints, makes)))
-    limits = {}
+    refs = capture_references(pool, constraints, [(data, new, slew) for new in (1, 0) for slew in slews])
+    limits = {1: [], 0: []}
+    first = {1: 1, 0: 1}
     searches = []
+
+    def maker(level, slew, new):
+        return lambda width: constraints.pulse(level, slew, width, data, new)
+
     for position, slew in enumerate(slews):
         batch = []
         for level in (1, 0):
-            full = (LOW_WIDTH, 2.5 * slew + max(refs[(level, slew)]))
+            full = (LOW_WIDTH, 2.5 * slew + max(refs[(data, 1, slew)], refs[(data, 0, slew)]))
             if position:
-                previous = limits[(level, slews[position - 1])]
-                bracket = near(previous, slew - slews[position - 1])
-                bracket = (max(bracket[0], LOW_WIDTH), bracket[1])
+                bracket = along(limits[level], slews, PULSE_WIDTHS)
+                bracket = (max(bracket[0], LOW_WIDTH), max(bracket[1], LOW_WIDTH + RESOLUTION))
             else:
-                bracket = full
-            batch.append(Search((level, slew), maker(level, slew), *bracket, full, reference=refs[(level, slew)]))
+                # start between a quarter of the clock-to-output delay and all of it
+                delay = max(refs[(data, 1, slew)], refs[(data, 0, slew)])
+                bracket = (max(delay / 4, LOW_WIDTH), delay)
+            new = first[level]
+            batch.append(Search((level, slew, new), maker(level, slew, new), *bracket, full,
+                                reference=refs[(data, new, slew)]))
         run_searches(pool, constraints, batch)
+        settle(pool, constraints, [
+            (search, maker(search.key[0], slew, 1 - search.key[2]), refs[(data, 1 - search.key[2], slew)],
+             2 * PS + 0.1 * slew)
+            for search in batch
+        ])
         for search in batch:
-            limits[search.key] = search.passing
+            level, _, new = search.key
+            limits[level].append(search.passing)
+            if search.second:
+                first[level] = 1 - new
         searches += batch
     tables = {
-        "rise_constraint": {"index_1": list(index), "values": [limits[(1, slew)] / PS for slew in slews]},
-        "fall_constraint": {"index_1": list(index), "values": [limits[(0, slew)] / PS for slew in slews]},
+        "rise_constraint": {"index_1": list(index), "values": [value / PS for value in limits[1]]},
+        "fall_constraint": {"index_1": list(index), "values": [value / PS for value in limits[0]]},
     }
     trials = sum(search.trials for search in searches) + len(refs)
     return {"pin": constraints.clock, "related_pin": constraints.clock, "timing_type": "min_pulse_width", "tables": tables}, trials

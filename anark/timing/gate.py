@@ -2,7 +2,7 @@
 
 from anark.errors import AnarkError
 from anark.timing.constraint import (
-    FULL_BRACKET, LONG_SEPARATION, Search, make_trial, references, run_searches, settle_holds,
+    FULL_BRACKET, Search, capture_references, loaded, make_trial, run_searches, settle_holds,
 )
 from anark.timing.interp import interpolate
 from anark.testbench import PS
@@ -50,26 +50,20 @@ def judge(items, bound=BOUND_PS):
 
 def run_gate(pool, constraints, entries):
     items = gate_items(entries)
+    refs = capture_references(pool, constraints, [
+        (item["pin"], loaded(item["check"], item["edge"]), item["related_ps"] * PS) for item in items
+    ])
     searches = []
-    makes = []
     for item in items:
-        make = make_trial(constraints, item["check"], item["pin"], item["edge"],
-                          item["constrained_ps"] * PS, item["related_ps"] * PS)
-        makes.append(make)
-    found = references(pool, constraints, [lambda make=make: make(LONG_SEPARATION) for make in makes])
-    refs = dict(enumerate(found))
-    for index, item in enumerate(items):
-        key = (item["pin"], item["timing_type"], item["table"], item["constrained_ps"], item["related_ps"])
+        key = (item["pin"], item["check"], item["edge"], item["constrained_ps"] * PS, item["related_ps"] * PS)
+        make = make_trial(constraints, item["check"], item["pin"], item["edge"], *key[3:])
         # start around the table's value, since both ends are simulated and the bracket widens when they agree
         guess = item["table_ps"] * PS
         bracket = (guess - START_WIDTH, guess + START_WIDTH)
-        searches.append(Search(key, makes[index], *bracket, FULL_BRACKET, reference=refs.get(index)))
+        reference = refs[(item["pin"], loaded(item["check"], item["edge"]), key[4])]
+        searches.append(Search(key, make, *bracket, FULL_BRACKET, reference=reference))
     run_searches(pool, constraints, searches)
-    settle_holds(pool, constraints, [
-        (search, make_trial(constraints, "hold", item["pin"], item["edge"],
-                            item["constrained_ps"] * PS, item["related_ps"] * PS, keep=True))
-        for item, search in zip(items, searches) if item["check"] == "hold"
-    ])
+    settle_holds(pool, constraints, [search for search in searches if search.key[1] == "hold"])
     for item, search in zip(items, searches):
         item["direct_ps"] = search.passing / PS
         item["trials"] = search.trials
