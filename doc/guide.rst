@@ -242,8 +242,9 @@ around the limit that its measured neighbours predict. Inside the grid, the thre
 a parallelogram, corrected by the twist of the neighbouring cells, scaled to this cell's step in
 the square root of the slew. Along an edge, the limits before it are extended straight in the
 square root of the slew. The half-widths were set from the limits of the sample build at commit
-3561149: 0.75 ps plus 0.5% of the slew step inside the grid, and 2 to 3.5 ps plus up to 10% of the
-slew step along an edge and for pulses.
+3561149 and from deck counts of trial runs on the two sample flip-flops: 0.5 ps plus 0.4% of the
+slew step inside the grid, and 0 to 3 ps plus 1% to 15% of the slew step along an edge and for
+pulses, widest at the second step of an edge.
 
 A hold is searched with the clock loading the other value. The trial in which the output keeps its
 value is run once at that limit, and searched upward only where it fails there. A pulse width is

@@ -7,7 +7,7 @@ import pytest
 
 from anark.arcs import ArcError
 from anark.timing.constraint import (
-    RESOLUTION, STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, along, predicted, run_searches,
+    INNER_WIDTH, RESOLUTION, STEPS, Constraints, Outcome, Search, SearchError, Trace, Trial, along, predicted, run_searches,
     settle,
 )
 from anark.testbench.stimulus import PS, Placed, placed_points
@@ -344,7 +344,7 @@ def test_inner_bracket_in_both_orders_of_unequal_neighbours(left, below):
     low, high = predicted(limits, SLEWS, SLEWS, 1, 1)
     centre = left + below - 1 * PS
     assert (low + high) / 2 == pytest.approx(centre)
-    assert high - low == pytest.approx(2 * (0.75 * PS + 0.005 * 15 * PS))
+    assert high - low == pytest.approx(2 * (INNER_WIDTH[0] * PS + INNER_WIDTH[1] * 15 * PS))
 
 
 def test_inner_bracket_follows_the_twist_of_its_neighbours():

@@ -525,9 +525,9 @@ REFERENCE_SLEW = REACH_SLEW
 
 
 # half-widths of predicted brackets, in ps and in shares of the slew step, by the points behind
-EDGE_WIDTHS = {1: (2.0, 0.10), 2: (3.0, 0.05), 3: (1.5, 0.02)}
+EDGE_WIDTHS = {1: (2.0, 0.10), 2: (2.0, 0.03), 3: (1.0, 0.01)}
 PULSE_WIDTHS = {1: (3.0, 0.10), 2: (0.0, 0.15), 3: (1.0, 0.02)}
-INNER_WIDTH = (0.75, 0.005)
+INNER_WIDTH = (0.5, 0.004)
 
 
 def along(values, slews, widths=EDGE_WIDTHS):
