@@ -10,7 +10,7 @@ SEARCH_KINDS = ("setup_hold", "min_pulse_width")
 CHECK_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
 STEP_LINE = re.compile(r"^== step (\S+) (started|ended) at (\d+)$")
 
-# the plan's budget on two cores, in minutes, for the parts that are not built yet
+# budgets on two cores, in minutes, of the parts not built yet (Anark architecture, Continuous integration)
 PLANNED = {
     "current-source model, playback and Monte Carlo on DFFHQNx2": 9,
     "Yosys mapping, OpenSTA with SDF and SPEF, timed paths": 4,
@@ -167,7 +167,7 @@ def search_sections(build, cells, profile, landed_bench, landed_lib, log, cores)
 
 
 def projection(steps, totals, per_deck, cores):
-    """The plan's CI table from this run's step times and search costs, in minutes."""
+    """The CI table of the architecture from this run's step times and search costs, in minutes."""
     rates = {kind: (seconds / decks if decks else 0.0) for kind, (seconds, decks) in per_deck.items()}
     per_point = {kind: (decks / count if count else 0.0) for kind, (count, decks, _) in totals.items()}
     rows = []
@@ -192,13 +192,15 @@ def projection(steps, totals, per_deck, cores):
                  f"projected: {fixed} points ({'; '.join(f'{name} {count}' for name, count in FIXED_POINTS.items())})"
                  " at this run's setup and hold cost"))
     for name, minutes in PLANNED.items():
-        rows.append((name, minutes, "the plan's budget, not built yet"))
+        rows.append((name, minutes, "the architecture's budget, not built yet"))
     total = sum(minutes for _, minutes, _ in rows)
     lines = [
         "",
         "## Projected CI time",
         "",
-        f"The plan's CI table, filled from this run on {cores} cores where a step is built and projected where it is not.",
+        f"The CI table of the Anark architecture (section Continuous integration), filled from this run on {cores} cores"
+        " where a step is built, projected from its figures where a next issue adds to it, and at the budget where a part"
+        " is not built yet.",
         "",
         "| Step | Minutes | Source |",
         "| --- | --- | --- |",

@@ -17,7 +17,9 @@ On a fresh machine two commands do all the set-up and the work. Each makes its o
 
 `make survey` runs discovery and arc derivation, with no ngspice, on every sequential cell of the
 kit in the R, L and SL flavours and compares each with that flavour's kit Liberty into
-`reports/survey.md`. `make sample` builds only the sample library, `make bench` writes `reports/bench.md`,
+`reports/survey.md`. `make sample` builds only the sample library, `make bench` writes `reports/bench.md` after
+`make check` (it reads the step times in `build.log`, and the landed bench report and sample
+library from git at the commit named `LANDED` in the Makefile, so it needs the repository's history),
 `make findings` compares the full library's cells with the kit's Liberty into
 `reports/findings.txt`, `make signoff-full` signs off the full library, and each stage of one cell
 can be rerun alone:
