@@ -74,7 +74,7 @@ def gate_report(build, cells, profile, out, run=""):
         "",
         f"Written by `anark gate-report` (anark {__version__}) on {stamp()} from the {profile} build"
         " in `build/cells/`. Each setup and hold table is interpolated at the fixed off-grid slew pairs"
-        " of the gate and compared with a direct bisection by the same criterion. The bound is 3 ps."
+        " of the gate and compared with a direct search by the same criterion. The bound is 3 ps."
         f"{' ' + run if run else ''}",
         "",
         "| Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |",
