@@ -95,11 +95,11 @@ stats: sample
 LANDED := 3561149
 
 bench: sample
-	mkdir -p build/landed
-	git show $(LANDED):reports/bench.md > build/landed/bench.md
-	git show $(LANDED):lib/sample/$(LIBRARY).lib > build/landed/$(LIBRARY).lib
-	$(ANARK) bench $(SAMPLE) --landed-bench build/landed/bench.md --landed-lib build/landed/$(LIBRARY).lib \
-	    --log build.log --run "$(RUN)"
+	mkdir -p build/landed/$(LANDED)
+	git show $(LANDED):reports/bench.md > build/landed/$(LANDED)/bench.md
+	git show $(LANDED):lib/sample/$(LIBRARY).lib > build/landed/$(LANDED)/$(LIBRARY).lib
+	$(ANARK) bench $(SAMPLE) --landed-bench build/landed/$(LANDED)/bench.md \
+	    --landed-lib build/landed/$(LANDED)/$(LIBRARY).lib --log build.log --run "$(RUN)"
 
 build/cells/%/findings.full.txt: build/lib/full/cells/%.lib
 	$(ANARK) compare $* --profile full

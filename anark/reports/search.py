@@ -119,7 +119,7 @@ def search_sections(build, cells, profile, landed_bench, landed_lib, log, cores)
         "## Constraint search",
         "",
         "Decks run for each kind of constraint table, per point, in this build and in the landed build"
-        f" (`{landed_bench}` and `{landed_lib}`, taken from git at the landed commit).",
+        f" (`{landed_bench}` and `{landed_lib}`, taken from git at the landed commit that their folder names).",
         "",
         "| Cell | Table kind | Points | Decks | Decks a point | Landed decks | Landed decks a point |",
         "| --- | --- | --- | --- | --- | --- | --- |",
