@@ -113,3 +113,6 @@ def test_projection_by_hand():
     assert table["total"] == pytest.approx(sum(value for name, value in table.items() if name != "total"), abs=0.2)
     with pytest.raises(SearchReportError):
         projection({"test": 1}, totals, per_deck, 2)
+    without_pending = {step: seconds for step, seconds in steps.items() if step != "pending"}
+    with pytest.raises(SearchReportError, match="pending"):
+        projection(without_pending, totals, per_deck, 2)

@@ -172,16 +172,17 @@ def projection(steps, totals, per_deck, cores):
     per_point = {kind: (decks / count if count else 0.0) for kind, (count, decks, _) in totals.items()}
     rows = []
     measured = {
-        "venv, install and pytest": steps.get("test"),
-        "survey of the kit's R cells": steps.get("survey-r"),
-        "characterise the sample afresh": steps.get("sample"),
-        "signoff run with its faults, and the kit comparison": steps.get("signoff"),
-        "stats and the pending list": (steps.get("stats") or 0) + (steps.get("pending") or 0),
+        "venv, install and pytest": ("test",),
+        "survey of the kit's R cells": ("survey-r",),
+        "characterise the sample afresh": ("sample",),
+        "signoff run with its faults, and the kit comparison": ("signoff",),
+        "stats and the pending list": ("stats", "pending"),
     }
-    for name, seconds in measured.items():
-        if seconds is None:
-            raise SearchReportError(f"the log has no time for the step behind '{name}'")
-        rows.append((name, seconds / 60, "measured in this run"))
+    for name, names in measured.items():
+        missing = [step for step in names if step not in steps]
+        if missing:
+            raise SearchReportError(f"the log has no time for step {', '.join(missing)} of '{name}'")
+        rows.append((name, sum(steps[step] for step in names) / 60, "measured in this run"))
     latch = sum(LATCH_POINTS[kind] * per_point[kind] * rates[kind] for kind in SEARCH_KINDS) / cores / 60
     rows.append(("DHLx1's constraints in the sample", latch,
                  f"projected: {LATCH_POINTS['setup_hold']} setup and hold points and {LATCH_POINTS['min_pulse_width']}"

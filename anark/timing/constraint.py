@@ -22,7 +22,6 @@ EXTENSIONS = 3
 # figures below this share of their bound are numerical noise
 FLOOR = 0.01
 SIDE_FLOOR = 0.1
-CONFIDENT = 1.0 * PS
 STRADDLE = 0.48 * RESOLUTION
 
 
