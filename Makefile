@@ -10,7 +10,7 @@ SAMPLE := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
 FULL := DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R
 LIBRARY := asap7sc7p5t_anark_SEQ_RVT_TT
 
-.PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm survey survey-r
+.PHONY: venv test sample lib check signoff signoff-full stats bench findings pending clean rediscover relib confirm survey survey-r fixed
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -101,6 +101,12 @@ bench: sample
 	$(ANARK) bench $(SAMPLE) --landed-bench build/landed/$(LANDED)/bench.md \
 	    --landed-lib build/landed/$(LANDED)/$(LIBRARY).lib --log build.log --run "$(RUN)"
 
+# constraint points of cells outside the sample, re-measured from the committed full library
+FIXED := DFFASRHQNx1_ASAP7_75t_R
+
+fixed: $(foreach cell,$(FIXED),build/cells/$(cell)/discovery.json)
+	@for cell in $(FIXED); do $(ANARK) fixed $$cell --library lib/$(LIBRARY).lib || exit 1; done
+
 build/cells/%/findings.full.txt: build/lib/full/cells/%.lib
 	$(ANARK) compare $* --profile full
 
@@ -118,7 +124,7 @@ survey-r: venv
 pending: venv
 	$(PY) -m anark.pending signoff/pending
 
-CHECK_STEPS := test survey-r sample signoff stats pending
+CHECK_STEPS := test survey-r sample signoff fixed stats pending
 
 # each step is timed in the log, for make bench
 check:

@@ -26,6 +26,9 @@ def parser():
         command = commands.add_parser(name)
         command.add_argument("cell")
         command.add_argument("--profile", default="sample", choices=PROFILES)
+    fixed = commands.add_parser("fixed", help="re-measure a cell's fixed constraint points from a committed library")
+    fixed.add_argument("cell")
+    fixed.add_argument("--library", type=Path, required=True)
     confirm = commands.add_parser("confirm")
     confirm.add_argument("cell")
     confirm.add_argument("--arc", help="RELATED:PIN, for instance CLK:QN")
@@ -77,7 +80,7 @@ def dispatch(args, kit, build):
     from anark.reports.counts import bench_report, findings_report, gate_report, stats_report
     from anark.reports.kit_comparison import kit_comparison_report
     from anark.reports.survey import run_survey
-    from anark.timing.stage import run_constraints, run_gate, run_timing
+    from anark.timing.stage import run_constraints, run_fixed, run_gate, run_timing
 
     command = args.command
     if command == "netlist":
@@ -94,6 +97,8 @@ def dispatch(args, kit, build):
         return run_constraints(kit, build, args.cell, args.profile)
     if command == "gate":
         return run_gate(kit, build, args.cell, args.profile)
+    if command == "fixed":
+        return run_fixed(kit, build, args.cell, args.library)
     if command == "liberty":
         return run_liberty(kit, build, args.cell, args.profile)
     if command == "merge":

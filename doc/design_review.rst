@@ -23,7 +23,12 @@ comparison. Those findings are F1 to F6. A sixth reviewer received the work item
 constraint search (six decks a point for setup and hold, eight for pulse width, the same limits)
 with the team's plan, and broke the plan with ngspice runs of its step rules on DFFHQNx2's setup
 table and low pulses, about 390 decks, and replays of measured pushout curves. Those findings are
-G1 to G9. The table keeps each finding with its fix and the test or run that covers it. Where the part is not
+G1 to G9. A seventh reviewer received the work item of the asynchronous flip-flop whole (clear and
+preset arcs split by ``when``, recovery, removal, pulse widths of RESETN and SETN, the checks between
+them, fixed gate points in CI) with the team's plan, and broke the plan with 139 ngspice decks of
+its own on DFFASRHQNx1's simulated netlist and by reading OpenSTA's source and the Liberty
+documentation. Those findings are H1 to H10, and their figures come from those decks, at 0.7 V,
+25 C and 1.44 fF on QN. The table keeps each finding with its fix and the test or run that covers it. Where the part is not
 built yet, the covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
@@ -94,14 +99,15 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
        allows.
      - medium
      - Every allowed side state is measured and the slowest kept, with a split by ``when``.
-     - Delay tables keep the slowest side state at every point (``anark.arcs.side_sets``);
-       asynchronous arcs and the split by ``when`` are pending (``build:when-arcs``)
+     - Delay tables keep the slowest side state at every point (``anark.arcs.side_sets``), and a
+       clear or preset arc is measured in each side state and split by ``when``
+       (``tests/test_kinds.py``, the state groups and ``when``)
    * - R10
      - A flip-flop stored as IQ with "D" differs by truth table from the kit's IQN with "!D".
      - medium
      - Kit comparison by behaviour, and asynchronous timing types from the output's edge.
-     - ``tests/test_compare.py``, ``reports/findings.txt``; asynchronous timing types are pending
-       (``build:when-arcs``)
+     - ``tests/test_compare.py``, ``reports/findings.txt``,
+       ``tests/test_survey.py::test_preset_and_clear_match_by_timing_type``
    * - R11
      - Grid refinement has no count limit.
      - medium
@@ -197,9 +203,9 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - Keeping the slowest side state with no ``when`` leaves a fast state up to 28% faster than
        written, as on DFFASRHQNx1 RESETN to QN in the kit.
      - low
-     - The split by ``when`` is not built. The asynchronous arcs where the kit shows the spread are
-       not written yet.
-     - pending (``build:when-arcs``)
+     - Clear and preset arcs are split by ``when`` where their side states differ by more than half
+       the bound.
+     - ``tests/test_kinds.py`` (state groups); DFFASRHQNx1 in ``lib/``
    * - E1
      - The project's copy of the locked limits still held the median against the kit to 25%, so
        signoff's lock check would fail every run.
@@ -428,4 +434,89 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
        exactly.
      - low
      - The guide says so.
+     - the guide's section on constraints
+   * - H1
+     - The plan has no hand-written deck for each new kind, and the gate and the CI points rebuild
+       each trial with the same code, so a swapped index, edge or sign passes both. A swapped
+       index of non_seq_setup of RESETN against SETN at the clock high moves it by about 28 ps
+       (about -2 ps at RESETN 10 ps and SETN 160 ps, 26 ps the other way round).
+     - high
+     - Each new kind is compared at one asymmetric point with a deck written out by hand. The
+       constraint stage fails where non_seq_setup of P against R and non_seq_hold of R against P,
+       one trial with the axes swapped, differ by more than 0.5 ps, and where recovery plus removal
+       of one pin is negative.
+     - ``tests/test_asynchronous_points.py``; ``tests/test_kinds.py`` (transpose and overlap, just
+       past each limit and both ways)
+   * - H2
+     - The rule "release P alone" fits only the setup checks. For a hold R goes first, so R's
+       release decides the outcome and launches the move: timed from RESETN instead of SETN, the
+       hold of RESETN against SETN came out 2 ps short (12 to 13 ps against 14 to 15 ps at 20 ps
+       slews, the clock low).
+     - medium
+     - The outcome and the launching edge come from the pin released first, P for a setup and R
+       for a hold, and the guide gives the table of the four checks.
+     - ``tests/test_asynchronous_points.py`` (non_seq_hold of RESETN against SETN); the guide's
+       section on constraints
+   * - H3
+     - A pulse width whose "stays at the new rail" window starts at the trailing edge doubles the
+       limit of RESETN, 59 to 64 ps against 29 to 31 ps.
+     - medium
+     - The window starts when the output first gets within 10% of its new rail, as for every
+       trial that changes the output, and the guide says so.
+     - ``tests/test_asynchronous_points.py`` (pulse width of RESETN)
+   * - H4
+     - The plan does not name the constraint group of each new check. A ``fall_constraint`` for
+       recovery or removal would make OpenSTA check RESETN's asserting edge, and the gate would not
+       see it.
+     - medium
+     - Recovery, removal and the non-sequential checks are ``rise_constraint`` and the pulse widths
+       of RESETN and SETN ``fall_constraint``, and every searched kind must be a table that the
+       writer asks for.
+     - ``tests/test_kinds.py::test_asynchronous_checks_take_their_edges``
+   * - H5
+     - OpenSTA leaves clear and preset arcs out of its search unless
+       ``sta_preset_clear_arcs_enabled`` is set, so a probe in its default set-up cannot judge the
+       new arcs.
+     - medium
+     - A test reads the committed library with that variable set and lists the edges of RESETN
+       and SETN to QN.
+     - ``tests/test_liberty.py::test_opensta_sees_clear_and_preset_arcs``
+   * - H6
+     - A group with no ``when`` beside conditional ones keeps SETN rising to QN under a case
+       analysis of RESETN high, although that arc exists only while RESETN is low.
+     - low
+     - The group of all states of a split arc carries the ``when`` of all its states (``!RESETN``
+       for SETN rising, ``SETN`` for RESETN falling), and none only where the arc moves the output
+       from every side vector.
+     - ``tests/test_kinds.py::test_when_names_the_levels_the_arc_needs``,
+       ``tests/test_liberty.py::test_opensta_sees_clear_and_preset_arcs``
+   * - H7
+     - The non-sequential window moves about 20 ps between the clock levels, so a point
+       re-measured at one level misses the larger limit by 17 ps or more.
+     - medium
+     - Tables, gate points and CI points are all searched at the clock low and settled at the
+       clock high, so each compares the larger of the two levels.
+     - ``anark.timing.kinds`` (the second trial of each kind); ``make fixed``
+   * - H8
+     - Pulse widths move with the clock level (SETN 36 to 37 ps low, 39 to 40 ps high, at 20 ps)
+       and not with D, and at a 320 ps slew the RESETN limit is a clipped pulse that reaches about
+       61% of the swing.
+     - low
+     - Both clock levels are searched. A pulse narrower than its ramps is drawn as a clipped
+       triangle, as for the clock; the floor of the least legal pulse is not built
+       (``build:pulse-legal-width``).
+     - pending (``build:pulse-legal-width``)
+   * - H9
+     - Recovery is negative at small slews (RESETN about -25 ps and removal 27 to 30 ps at 20 ps
+       slews), so a sign flip is easy to make and the overlap check does not catch a flipped
+       recovery.
+     - low
+     - Limits are written as searched, with no clamp, and the hand-written recovery deck fixes the
+       sign.
+     - ``tests/test_asynchronous_points.py`` (recovery of RESETN)
+   * - H10
+     - The plan leaves out the guide's criterion for the non-sequential checks and the closing
+       figures of decks, core-seconds and gate error per kind.
+     - low
+     - The guide states the criterion; the closing note gives the figures.
      - the guide's section on constraints

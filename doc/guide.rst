@@ -144,14 +144,15 @@ discovery and arc derivation, with no ngspice, and compares each cell with that 
 
 A difference in ``when`` alone is a finding, and so is a kit ``combinational_rise`` or
 ``combinational_fall`` group that splits one edge of an arc that Anark derives as
-``combinational``. The kit's ``preset`` and ``clear`` groups against Anark's ``combinational`` arc
-of the same pins count under ``build:preset-clear-arcs``, because that kind is not built yet.
-Every other difference is a miss, and a cell that discovery refuses is a miss of kind ``refused``.
-Each miss must stand on ``signoff/pending`` as ``discovery:CELL:KIND``, and the survey exits 1 on a
-miss without its row, on a row whose miss is gone, and on a build row that it counts under but
-that is not on the list.
+``combinational``. Every other difference is a miss, and a cell that discovery refuses is a miss of
+kind ``refused``. Each miss must stand on ``signoff/pending`` as ``discovery:CELL:KIND``, and the
+survey exits 1 on a miss without its row and on a row whose miss is gone.
 
-``anark arcs`` turns the events into arcs and rejected pairs. Each arc is confirmed by one
+``anark arcs`` turns the events into arcs and rejected pairs. A clear or preset pin has one arc
+for each output edge that it causes, named by that edge: ``preset`` where the output rises and
+``clear`` where it falls, whichever way the pin's role is named. On DFFASRHQNx1, RESETN falling
+gives a ``preset`` arc to QN (negative_unate), SETN falling a ``clear`` arc and SETN rising, while
+RESETN is low, a ``preset`` arc (both positive_unate). Each arc is confirmed by one
 transient in which the output crosses 50% after the discovered edge. Each rejected pair is toggled
 in both directions under every side vector and stored state in one deck, and any movement beyond
 10% of the swing contradicts it. A contradiction is printed as a ``CONTRADICTED:`` line and the
@@ -170,11 +171,23 @@ measured too. A grid gains the midpoint of the worst interval where interpolatio
 than half the bound (2.5% or 1 ps), at most three points per axis. A table that still misses the
 full bound leaves its cell out of the library.
 
+A clear or preset arc is measured in each of its side states, one deck a state and point, and
+the refinement above runs on every state's own tables. The states are then grouped: taken from the
+slowest (largest mean delay) down, a state joins the first group with whose every member its delay
+and slew agree within half the bound at every measured point, grid and refinement points alike.
+Each group is written as one timing group whose tables hold its slowest member at each point, with
+a ``when`` and ``sdf_cond`` over the other inputs that hold on the group's side vectors and on no
+other vector. With two groups or more, the arc also keeps a group of all its states, the slowest
+at each point, whose ``when`` is that of all its states: none where the arc moves the output from
+every side vector, and ``!RESETN`` for SETN rising, so that a case analysis of RESETN high leaves
+no SETN rising arc standing. A written table is checked at every refinement point against the
+full bound, as the delay tables are.
+
 Constraints
 -----------
 
-Setup, hold and minimum pulse width are found by a bracketed search, judged by the intended
-outcome of each trial.
+Setup, hold, recovery, removal, the checks between clear and preset, and minimum pulse width are
+found by a bracketed search, judged by the intended outcome of each trial.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +208,67 @@ outcome of each trial.
      - a clock pulse loads new data of either value
      - the output reaches the new value, no more than 10% later after the active edge than with a
        wide pulse
+   * - recovery
+     - a clear or preset pin is released before the active clock edge, with the data at the value
+       that the edge loads against the forced one
+     - the output reaches the clocked value, no more than 10% later after the clock edge than the
+       same capture with the data settled 500 ps before it
+   * - removal
+     - the same pin released after the active clock edge
+     - the output keeps the forced value, and any glitch stays within 10% of the swing
+   * - min_pulse_width of a clear or preset pin
+     - a pulse asserts the pin while the cell stores the other value, with the data at that value
+       too, at each clock level
+     - the output reaches the forced value, no more than 10% later after the pulse's leading edge
+       than after a 500 ps pulse, and stays within 10% of that rail from the moment it first gets
+       there until 300 ps after the pulse ends
+   * - non_seq_setup and non_seq_hold
+     - clear and preset asserted together at each clock level, then released in the order below
+     - as the table below gives
+
+Clear and preset asserted together leave the output where the dominant pin puts it. On
+DFFASRHQNx1 SETN dominates, so QN is low. Releasing SETN first hands the cell to RESETN, and QN
+rises; releasing RESETN first leaves QN low. A non-sequential setup of P against R releases P
+before R, and a hold releases P after R. Each check's outcome is read from discovery, as the move,
+or none, of releasing the first pin alone while the other is still asserted, and discovery must
+also show that releasing the second pin after it moves nothing, or the stage fails. A move is
+timed from the first pin's release and compared with that pin released while the other stays
+asserted for 500 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (P against R)
+     - Released first
+     - The cell works when
+   * - non_seq_setup of RESETN against SETN
+     - RESETN
+     - QN keeps its low value, any glitch within 10% of the swing
+   * - non_seq_hold of RESETN against SETN
+     - SETN
+     - QN rises, no more than 10% later after SETN's release than with RESETN held 500 ps longer
+   * - non_seq_setup of SETN against RESETN
+     - SETN
+     - the same as the hold of RESETN against SETN, with the axes swapped
+   * - non_seq_hold of SETN against RESETN
+     - RESETN
+     - the same as the setup of RESETN against SETN, with the axes swapped
+
+Index 1 of each table is the slew of the constrained pin P, and index 2 that of the related pin R.
+Recovery, removal and the non-sequential checks are written as ``rise_constraint``, the releasing
+edge of an active-low pin, and the pulse widths of RESETN and SETN as ``fall_constraint``, the
+edge that starts a low pulse. In these trials all other inputs are held: a clear or preset pin
+that the check does not name is released, and D stands at the value given above. Recovery and
+removal have one clock level, low before its rising edge. Pulse widths and the non-sequential
+checks are searched with the clock low and settled with it high, as a hold is settled with its
+second stored value, so each written limit is the larger of the two levels. The clock moves these
+limits by up to about 20 ps (the non-sequential window at 20 ps slews in the design review of this
+work, finding H7), and D by about 1 ps.
+
+Two pairs of tables must agree, and the constraint stage fails where they do not. A non_seq_setup
+of P against R and a non_seq_hold of R against P judge one trial with the axes swapped, so at each
+pair of slews their limits agree within 0.5 ps, the resolution of two searches. Recovery and
+removal of one pin cannot both work at one release time, so their sum is never negative.
 
 The arrival of a trial that changes the output is compared with the clock-to-output arrival of
 the same capture (the same loaded value and clock slew) with the data settled 500 ps before the
@@ -259,10 +333,18 @@ uses 5, 20, 80, 200 and 320 ps on both axes. The point at 200 ps is the midpoint
 interval, because hold bends most there. The full profile uses the kit's constraint index. Limits
 are written to 0.01 ps, since the search resolves 0.2 ps.
 
-The constraint gate interpolates each setup and hold table at the slew pairs (12, 30), (60, 120),
-(140, 260) and (250, 250) ps and searches each of them directly by the same criterion, from a 10 ps bracket
-around the table's value that widens as above where its ends agree. A difference over 3 ps
-fails the gate, which leaves the cell out of the library and fails ``make``.
+The constraint gate interpolates each setup, hold, recovery, removal and non-sequential table at
+the slew pairs (12, 30), (60, 120), (140, 260) and (250, 250) ps, and each pulse width table of a
+clear or preset pin at 12, 60, 140 and 250 ps, and searches each of them directly by the same
+criterion and at the same clock levels, from a 10 ps bracket around the table's value that widens
+as above where its ends agree. A difference over 3 ps fails the gate, which leaves the cell out of
+the library and fails ``make``. The clock's pulse width is not gated.
+
+DFFASRHQNx1 is not a sample cell, so ``make check`` runs ``make fixed``: ``anark fixed CELL
+--library lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib`` reads twelve points of the committed full library,
+one of each check of each pin at the gate's own slew pairs (the list is ``FIXED_POINTS`` in
+``anark/timing/fixed.py``), searches each directly as the gate does, and exits 1 when one lies
+more than 3 ps from its table.
 
 Liberty
 -------
@@ -278,7 +360,9 @@ delay arcs and the checks that its storage asks for, and looks up each one's tab
      - Table looked up by
    * - delay and slew
      - every arc, with its timing_type and timing_sense
-     - related pin, pin and output edge (``cell_rise`` and ``rise_transition`` for a rising output)
+     - related pin, pin, timing_type and output edge (``cell_rise`` and ``rise_transition`` for a
+       rising output); a clear or preset arc gives one timing group for each of its ``when``
+       groups
    * - setup and hold
      - every input but the clock and the asynchronous pins, against the capture edge (a latch's
        closing edge)

@@ -131,10 +131,10 @@ def test_record_that_differs_in_its_events_is_named():
     derived = derive(flop_discovery())["arcs"]
     edited = copy.deepcopy(derived)
     edited[0]["events"]["rise"]["reach"].append({"CLK": 1, "D": 1})
-    assert arc_differences(derived, edited) == ["the record of CLK to QN differs from discovery in events, side_events"]
-    assert arc_differences(derived, []) == ["discovery derives CLK to QN, which the record lacks"]
+    assert arc_differences(derived, edited) == ["the record of CLK to QN (rising_edge) differs from discovery in events, side_events"]
+    assert arc_differences(derived, []) == ["discovery derives CLK to QN (rising_edge), which the record lacks"]
     stray = dict(derived[0], related_pin="D")
-    assert arc_differences(derived, derived + [stray]) == ["the record holds D to QN, which discovery does not derive"]
+    assert arc_differences(derived, derived + [stray]) == ["the record holds D to QN (rising_edge), which discovery does not derive"]
     assert arc_differences(derived, ["garbled"])[0].startswith("an arc record is not whole")
     assert arc_differences(derived, copy.deepcopy(derived)) == []
 

@@ -274,7 +274,7 @@ def test_constraint_support():
     assert "clock_gate" in unsupported(roles("clock_gate", CLK="clock", ENA="clock_gate_enable"))
     reason = unsupported(roles("ff", CLK="clock", D="data", SE="scan_enable", SI="scan_in"))
     assert "SE" in reason and "SI" in reason
-    assert "RESETN" in unsupported(roles("ff", CLK="clock", D="data", RESETN="clear"))
+    assert unsupported(roles("ff", CLK="clock", D="data", RESETN="clear", SETN="preset")) is None
     assert "more than one" in unsupported(roles("ff", CLK="clock", D="data", E="data"))
 
 

@@ -425,3 +425,57 @@ def test_comments_stay_with_their_groups():
     assert library.comments == ["library note"]
     assert [(cell.name, cell.comments) for cell in library.subgroups("cell")] == [("a", ["same"]), ("b", ["same"])]
     assert library.subgroup("cell", "b").subgroup("pin", "Y").comments == ["in Y over two lines"]
+
+
+# OpenSTA's view of the committed asynchronous flip-flop
+
+COMMITTED = Path(__file__).parent.parent / "lib" / "asap7sc7p5t_anark_SEQ_RVT_TT.lib"
+ASYNCHRONOUS_FLOP = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+def opensta_edges(tmp_path, library, case=""):
+    """OpenSTA's edges from RESETN and SETN to QN, with clear and preset arcs searched, as
+    (from pin, transition, condition, disabled) records."""
+    (tmp_path / "top.v").write_text(
+        "module top (clk, d, rn, sn, qn);\n  input clk, d, rn, sn;\n  output qn;\n"
+        f"  {ASYNCHRONOUS_FLOP} u1 (.CLK(clk), .D(d), .RESETN(rn), .SETN(sn), .QN(qn));\nendmodule\n")
+    (tmp_path / "edges.tcl").write_text(
+        f"read_liberty {{{library}}}\nread_verilog {{{tmp_path / 'top.v'}}}\nlink_design top\n"
+        f"set sta_preset_clear_arcs_enabled 1\n{case}\n"
+        "report_edges -from u1/RESETN -to u1/QN\nreport_edges -from u1/SETN -to u1/QN\n")
+    import subprocess
+    result = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "edges.tcl")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    records, current = [], None
+    for line in result.stdout.splitlines():
+        head = re.match(r"^(RESETN|SETN) -> QN (.+)$", line)
+        if head:
+            current = {"from": head.group(1), "role": head.group(2), "condition": "", "disabled": False}
+            continue
+        if current is None:
+            continue
+        text = line.strip()
+        if text.startswith("Disabled"):
+            current["disabled"] = True
+        elif text.startswith("Condition:"):
+            current["condition"] = text.split(":", 1)[1].strip()
+        elif re.match(r"^[v^] -> [v^] ", text):
+            current["transition"] = text[:6]
+            records.append(current)
+            current = None
+    return records
+
+
+def test_opensta_sees_clear_and_preset_arcs(tmp_path):
+    print("liberty: OpenSTA reads the committed DFFASRHQNx1's clear and preset arcs by their edges, and a"
+          " case analysis of RESETN high leaves no SETN rising arc")
+    records = opensta_edges(tmp_path, COMMITTED)
+    assert {record["transition"] for record in records if record["from"] == "RESETN"} == {"v -> ^"}
+    assert {record["transition"] for record in records if record["from"] == "SETN"} == {"^ -> ^", "v -> v"}
+    assert all(record["role"] == "Reg Set/Clr" and not record["disabled"] for record in records)
+
+    held = opensta_edges(tmp_path, COMMITTED, "set_case_analysis 1 rn")
+    rising = [record for record in held if record["from"] == "SETN" and record["transition"] == "^ -> ^"]
+    assert rising and all(record["disabled"] for record in rising)
+    assert any(not record["disabled"] for record in held if record["transition"] == "v -> v")

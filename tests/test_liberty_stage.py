@@ -33,9 +33,13 @@ def grid(offset, rows=SLEWS, columns=LOADS):
     return [[offset + row / 10 + column for column in columns] for row in rows]
 
 
+# the timing_type that discovery derives for each related pin of the flip-flop and the latch
+TIMING_TYPES = {"CLK": "rising_edge", "D": "combinational"}
+
+
 def delay_arc(related, pin, slews=SLEWS):
     return {
-        "related_pin": related, "pin": pin, "timing_type": "made up", "timing_sense": "made up",
+        "related_pin": related, "pin": pin, "timing_type": TIMING_TYPES[related], "timing_sense": "made up",
         "index_1": list(slews), "index_2": LOADS, "added": [0, 0], "misses": [], "max_capacitance": LOADS[-1],
         "tables": {name: grid(number, slews) for number, name in
                    enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), 10)},
@@ -116,7 +120,7 @@ def test_missing_delay_edge_and_unasked_table(tmp_path, discoveries, capsys):
     timings = cell.subgroup("pin", "QN").subgroups("timing")
     assert [timing.attribute("related_pin") for timing in timings] == ["CLK"]
     assert sorted(group.kind for group in timings[0].groups) == ["cell_rise", "rise_transition"]
-    assert "D to QN delay tables not written" in capsys.readouterr().out
+    assert "D to QN (combinational) delay tables not written" in capsys.readouterr().out
 
 
 def test_latch_without_checks_keeps_its_comment_through_merge(tmp_path, discoveries):

@@ -101,7 +101,7 @@ def test_step_times_and_a_missing_log_section(tmp_path):
 
 def test_projection_by_hand():
     print("report: 600 s of pytest on two cores, 10 points at 6 decks and 1 core-second a deck")
-    steps = {"test": 600, "survey-r": 60, "sample": 1200, "signoff": 600, "stats": 6, "pending": 0}
+    steps = {"test": 600, "survey-r": 60, "sample": 1200, "signoff": 600, "fixed": 90, "stats": 6, "pending": 0}
     totals = {"setup_hold": [100, 600, 1000], "min_pulse_width": [10, 80, 228]}
     per_deck = {"setup_hold": [600.0, 600], "min_pulse_width": [80.0, 80]}
     lines = projection(steps, totals, per_deck, 2)
@@ -110,6 +110,9 @@ def test_projection_by_hand():
     # the latch: 100 points at 6 decks and 5 at 8 decks, one core-second a deck, on two cores
     assert table["DHLx1's constraints in the sample"] == pytest.approx((600 + 40) / 2 / 60, abs=0.05)
     assert table["venv, install and pytest"] == pytest.approx(10.0)
+    assert table["fixed constraint points of DFFASRHQNx1 from the committed library"] == pytest.approx(1.5)
+    # 20 points of two more cells at 6 decks and 1 core-second a deck, on two cores
+    assert table["fixed constraint points of two more cells outside the sample"] == pytest.approx(1.0)
     assert table["total"] == pytest.approx(sum(value for name, value in table.items() if name != "total"), abs=0.2)
     with pytest.raises(SearchReportError):
         projection({"test": 1}, totals, per_deck, 2)

@@ -10,7 +10,7 @@ from anark.formats.liberty_reader import parse_liberty, read_liberty
 from anark.kit import kit
 from anark.netlist import read_cell
 from anark.reports.survey import (
-    PRESET_CLEAR_ROW, compare_arcs, compare_cell, kit_asynchronous, missing_events, pending_problems, run_survey,
+    compare_arcs, compare_cell, kit_asynchronous, missing_events, pending_problems, run_survey,
 )
 
 NAMES = ("DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx4DC_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
@@ -43,8 +43,7 @@ def test_kit_cell_has_no_miss(library, discovered, name):
     findings, built, misses = compare_cell(discovered[name], cell_group(library, name))
     print(f"survey: {name}, {len(findings)} findings, {len(built)} under build rows, misses {misses}")
     assert misses == []
-    assert {row for row, _ in built} <= {PRESET_CLEAR_ROW}
-    assert bool(built) == (name == "DFFASRHQNx1_ASAP7_75t_R")
+    assert built == []
 
 
 # Planted discovery differences
@@ -129,15 +128,16 @@ def test_edge_split_without_its_arc_misses():
     assert misses == [("arcs", "CLK to GCLK (combinational_fall, positive_unate) is in the kit and not derived by Anark")]
 
 
-def test_preset_and_clear_count_under_their_row():
-    print("survey: preset and clear arcs of an asynchronous pin, with and without Anark's combinational arc")
+def test_preset_and_clear_match_by_timing_type():
+    print("survey: preset and clear arcs of an asynchronous pin match the kit's by timing_type alone")
     roles = {"RESETN": "clear", "SETN": "preset"}
     kit_arcs = [arc("QN", "RESETN", "preset", "negative_unate"), arc("QN", "SETN", "clear", "positive_unate")]
-    ours = [arc("QN", "RESETN", "combinational", "negative_unate")]
+    ours = [arc("QN", "RESETN", "preset", "negative_unate"), arc("QN", "SETN", "combinational", "positive_unate")]
     _, built, misses = compare_arcs(kit_arcs, ours, roles)
     print(f"  built {built}, misses {misses}")
-    assert [row for row, _ in built] == [PRESET_CLEAR_ROW, PRESET_CLEAR_ROW]
-    assert misses == [("arcs", "SETN to QN (clear, positive_unate) is in the kit and not derived by Anark")]
+    assert built == []
+    assert misses == [("arcs", "SETN to QN (clear, positive_unate) is in the kit and not derived by Anark"),
+                      ("arcs", "SETN to QN (combinational, positive_unate) is derived by Anark and not in the kit")]
 
 
 def test_arc_on_one_side_misses_in_both_orders():
@@ -180,19 +180,18 @@ def test_pending_rows_by_kind():
     assert len(problems) == 1 and "is not discovery:CELL:KIND" in problems[0]
 
     # A build row that the survey counts under must stand
-    problems = pending_problems([record("A_ASAP7_75t_R", built=[(PRESET_CLEAR_ROW, "arc")])], [])
-    assert problems == [f"A_ASAP7_75t_R has arcs counted under {PRESET_CLEAR_ROW}, which is not on the pending list"]
+    problems = pending_problems([record("A_ASAP7_75t_R", built=[("build:a-kind", "arc")])], [])
+    assert problems == ["A_ASAP7_75t_R has arcs counted under build:a-kind, which is not on the pending list"]
 
 
-def test_survey_fails_without_its_build_row(tmp_path, capsys):
-    print("survey: the R survey against a pending list without the preset and clear row")
+def test_survey_needs_no_build_row(tmp_path, capsys):
+    print("survey: the R survey against a pending list with no build row, now that preset and clear arcs are derived")
     pending = tmp_path / "pending"
     pending.write_text("build:csm  not built\n")
     out = tmp_path / "survey.md"
-    assert run_survey(tmp_path / "build", ["R"], out, "a test run", pending) == 1
+    assert run_survey(tmp_path / "build", ["R"], out, "a test run", pending) == 0
     text = out.read_text()
     assert "| R | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 |" in text
-    assert f"DFFASRHQNx1_ASAP7_75t_R has arcs counted under {PRESET_CLEAR_ROW}" in text
     assert "survey R: 33 of 33 cells discovered" in capsys.readouterr().out
 
 

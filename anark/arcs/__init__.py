@@ -17,8 +17,23 @@ def group_events(discovery):
     return groups
 
 
-def timing_type(discovery, pin, edges):
+ASYNCHRONOUS_ROLES = ("clear", "preset")
+
+
+def asynchronous(discovery, pin):
+    return discovery["pins"][pin]["role"] in ASYNCHRONOUS_ROLES
+
+
+def arc_key(arc):
+    """An arc's identity: related pin, pin and timing_type, since a clear or preset pin has one arc an output edge."""
+    return (arc["related_pin"], arc["pin"], arc["timing_type"])
+
+
+def timing_type(discovery, pin, edges, response=None):
+    """The arc's timing_type; a clear or preset pin's arc is named by the output edge it causes."""
     storage = discovery.get("storage", {})
+    if asynchronous(discovery, pin):
+        return "preset" if response == "rise" else "clear"
     if discovery["pins"][pin]["role"] == "clock" and storage.get("group") in ("ff", "latch"):
         if len(edges) != 1:
             raise ArcError(f"clock {pin} moves an output on both edges")
@@ -66,42 +81,53 @@ def derive(discovery):
                 rejected.append({"related_pin": pin, "edge": edge, "pin": output, "events": still})
         if not moving:
             continue
-        responses = {
-            (edge, event["outputs"][output]) for edge, events in moving.items() for event in events
-        }
-        by_output_edge = {}
-        side_events = {}
-        for edge, events in moving.items():
-            for event in events:
-                response = event["outputs"][output]
-                by_output_edge.setdefault(response, event)
-                side = side_key(event)
-                listed = side_events.setdefault(response, [])
-                if side not in [side_key(other) for other in listed]:
-                    listed.append(event)
-        arcs.append({
-            "related_pin": pin,
-            "pin": output,
-            "edges": sorted(moving),
-            "timing_type": timing_type(discovery, pin, sorted(moving)),
-            "timing_sense": timing_sense(responses),
-            "events": by_output_edge,
-            "side_events": side_events,
-        })
+        # a clear or preset pin gives one arc for each output edge that it causes
+        if asynchronous(discovery, pin):
+            parts = sorted({event["outputs"][output] for events in moving.values() for event in events})
+            splits = [{edge: [event for event in events if event["outputs"][output] == response]
+                       for edge, events in moving.items()} for response in parts]
+            splits = [{edge: events for edge, events in split.items() if events} for split in splits]
+        else:
+            parts, splits = [None], [moving]
+        for response, split in zip(parts, splits):
+            arcs.append(make_arc(discovery, pin, output, split, response))
     return {"arcs": arcs, "rejected": rejected}
+
+
+def make_arc(discovery, pin, output, moving, response=None):
+    responses = {(edge, event["outputs"][output]) for edge, events in moving.items() for event in events}
+    by_output_edge = {}
+    side_events = {}
+    for edge, events in moving.items():
+        for event in events:
+            moved = event["outputs"][output]
+            by_output_edge.setdefault(moved, event)
+            side = side_key(event)
+            listed = side_events.setdefault(moved, [])
+            if side not in [side_key(other) for other in listed]:
+                listed.append(event)
+    return {
+        "related_pin": pin,
+        "pin": output,
+        "edges": sorted(moving),
+        "timing_type": timing_type(discovery, pin, sorted(moving), response),
+        "timing_sense": timing_sense(responses),
+        "events": by_output_edge,
+        "side_events": side_events,
+    }
 
 
 def arc_differences(derived, recorded):
     """Lines naming each arc whose record differs from what discovery derives, events and side states too."""
-    ours = {(arc["related_pin"], arc["pin"]): arc for arc in derived}
+    ours = {arc_key(arc): arc for arc in derived}
     theirs = {}
     for arc in recorded:
-        if not isinstance(arc, dict) or "related_pin" not in arc or "pin" not in arc:
+        if not isinstance(arc, dict) or any(name not in arc for name in ("related_pin", "pin", "timing_type")):
             return [f"an arc record is not whole: {str(arc)[:80]}"]
-        theirs[(arc["related_pin"], arc["pin"])] = arc
+        theirs[arc_key(arc)] = arc
     lines = []
     for key in sorted(set(ours) | set(theirs)):
-        name = f"{key[0]} to {key[1]}"
+        name = f"{key[0]} to {key[1]} ({key[2]})"
         if key not in theirs:
             lines.append(f"discovery derives {name}, which the record lacks")
         elif key not in ours:
@@ -112,3 +138,43 @@ def arc_differences(derived, recorded):
             if fields:
                 lines.append(f"the record of {name} differs from discovery in {', '.join(fields)}")
     return lines
+
+
+def side_vector(event, inputs):
+    """The levels of every input but the toggled one before an event, in the order of inputs."""
+    return tuple(event["before"][pin] for pin in inputs if pin != event["pin"])
+
+
+def when_of(discovery, related_pin, events):
+    """Liberty `when` and `sdf_cond` that hold on the side vectors of events and on no other vector.
+
+    The expression ranges over every input but the related pin, so it also names the levels of
+    other pins that the arc needs (SETN high for RESETN to move QN)."""
+    from anark.discover.explore import minimise
+
+    names = [pin for pin in discovery["inputs"] if pin != related_pin]
+    states = {}
+    for event in events:
+        vector = side_vector(event, discovery["inputs"])
+        stored = tuple(sorted(event["state"].items()))
+        if states.setdefault(vector, stored) != stored:
+            raise ArcError(f"{discovery['cell']}: {related_pin} moves the output from side vector {vector}"
+                           " under two stored states, which a `when` cannot tell apart")
+    if not states:
+        raise ArcError(f"{discovery['cell']}: no side vector for a `when` of {related_pin}")
+    table = {bits: int(bits in states) for bits in _vectors(len(names))}
+    text = minimise(names, table)
+    if text in ("0", "1"):
+        return None, None
+    terms = [term.strip("()").split("&") for term in text.split("|")]
+    when = " + ".join(f"({' * '.join(literals)})" if len(literals) > 1 else literals[0] for literals in terms)
+    sdf = " | ".join(
+        f"({' & '.join(literal.replace('!', '~') for literal in literals)})" if len(literals) > 1
+        else literals[0].replace("!", "~") for literals in terms
+    )
+    return when, sdf
+
+
+def _vectors(width):
+    from itertools import product
+    return list(product((0, 1), repeat=width))

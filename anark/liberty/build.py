@@ -3,7 +3,7 @@
 import datetime
 import os
 
-from anark.arcs import derive
+from anark.arcs import arc_key, derive
 from anark.arcs.checks import checks, describe_check
 from anark.formats import LibertyError, cell_pg_pins, header, merge_libraries, read_liberty, write_cell_library
 from anark.formats.lef import cell_area
@@ -24,29 +24,39 @@ def run_comment(profile):
 
 
 def delay_timings(discovery, tables, missing, unused):
-    """Timing groups of every discovered arc, each output edge's tables looked up by pins and edge."""
-    measured = {(arc["related_pin"], arc["pin"]): arc for arc in tables["arcs"]}
+    """Timing groups of every discovered arc, each output edge's tables looked up by pins and edge.
+
+    A clear or preset arc split by `when` gives one group a state set, after a group with no
+    `when` that holds the slowest state of all."""
+    measured = {arc_key(arc): arc for arc in tables["arcs"]}
     asked = set()
     timings = {}
     for arc in derive(discovery)["arcs"]:
-        key = (arc["related_pin"], arc["pin"])
+        key = arc_key(arc)
         asked.add(key)
-        found = {}
-        for edge in sorted(arc["events"]):
-            delay, transition = f"cell_{edge}", f"{edge}_transition"
-            source = measured.get(key)
-            if source is None or delay not in source["tables"] or transition not in source["tables"]:
-                missing.append(f"{arc['related_pin']} to {arc['pin']} with {arc['pin']} {edge} ({arc['timing_type']})")
-                continue
-            for name in (delay, transition):
-                found[name] = {"index_1": source["index_1"], "index_2": source["index_2"], "values": source["tables"][name]}
-        if found:
-            timings.setdefault(arc["pin"], []).append({
-                "related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
-                "timing_sense": arc["timing_sense"], "tables": found,
-                "max_capacitance": measured[key]["max_capacitance"],
-            })
-    unused += [f"{related} to {pin} delay tables" for related, pin in measured if (related, pin) not in asked]
+        source = measured.get(key)
+        groups = source.get("groups") if source else None
+        groups = groups or [{"tables": source["tables"] if source else {}}]
+        for group in groups:
+            found = {}
+            for edge in sorted(arc["events"]):
+                delay, transition = f"cell_{edge}", f"{edge}_transition"
+                if delay not in group["tables"] or transition not in group["tables"]:
+                    missing.append(f"{arc['related_pin']} to {arc['pin']} with {arc['pin']} {edge} ({arc['timing_type']})")
+                    continue
+                for name in (delay, transition):
+                    found[name] = {"index_1": source["index_1"], "index_2": source["index_2"],
+                                   "values": group["tables"][name]}
+            if found:
+                timing = {"related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
+                          "timing_sense": arc["timing_sense"], "tables": found,
+                          "max_capacitance": source["max_capacitance"]}
+                if group.get("when"):
+                    timing["when"] = group["when"]
+                    timing["sdf_cond"] = group["sdf_cond"]
+                timings.setdefault(arc["pin"], []).append(timing)
+    unused += [f"{related} to {pin} ({timing_type}) delay tables" for related, pin, timing_type in measured
+               if (related, pin, timing_type) not in asked]
     return timings
 
 

@@ -4,6 +4,7 @@ from anark.files import load_json
 from anark.formats import read_liberty
 from anark.liberty.build import cell_record, merge, write_cell
 from anark.timing.capacitance import CAP_SLEW
+from anark.timing.gate import point_text
 from anark.testbench import PS
 
 
@@ -13,7 +14,7 @@ def admission(tables, gate):
     for item in gate["items"]:
         if not item["passes"]:
             lines.append(f"{item['timing_type']} {item['pin']} {item['table']} misses the constraint gate at"
-                         f" {item['constrained_ps']:g}/{item['related_ps']:g} ps by {item['error_ps']:+.2f} ps")
+                         f" {point_text(item)} ps by {item['error_ps']:+.2f} ps")
     for arc in tables["arcs"]:
         for miss in arc["misses"]:
             lines.append(f"{arc['related_pin']} to {arc['pin']} {miss['table']} misses at {miss['slew_ps']:g} ps,"

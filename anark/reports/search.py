@@ -18,12 +18,11 @@ PLANNED = {
 }
 
 # constraint points that the next issues add: the latch's sample grid, and the fixed points of the
-# three cells outside the sample (one per pin, check and edge)
+# two cells outside the sample whose constraints are not built yet (one per pin, check and edge)
 LATCH_POINTS = {"setup_hold": 100, "min_pulse_width": 5}
 FIXED_POINTS = {
     "ICGx2 (ENA and SE, setup and hold, both edges)": 8,
     "SDFHx1 (D, SE and SI, setup and hold, both edges)": 12,
-    "DFFASRHQNx1 (recovery, removal and pulse width of RESETN and SETN, two non-sequential checks, setup and hold of D)": 14,
 }
 
 
@@ -176,6 +175,7 @@ def projection(steps, totals, per_deck, cores):
         "survey of the kit's R cells": ("survey-r",),
         "characterise the sample afresh": ("sample",),
         "signoff run with its faults, and the kit comparison": ("signoff",),
+        "fixed constraint points of DFFASRHQNx1 from the committed library": ("fixed",),
         "stats and the pending list": ("stats", "pending"),
     }
     for name, names in measured.items():
@@ -189,7 +189,7 @@ def projection(steps, totals, per_deck, cores):
                  " pulse points at this run's decks a point and core-seconds a deck"))
     fixed = sum(FIXED_POINTS.values())
     fixed_minutes = fixed * per_point["setup_hold"] * rates["setup_hold"] / cores / 60
-    rows.append(("fixed constraint points of three cells outside the sample", fixed_minutes,
+    rows.append(("fixed constraint points of two more cells outside the sample", fixed_minutes,
                  f"projected: {fixed} points ({'; '.join(f'{name} {count}' for name, count in FIXED_POINTS.items())})"
                  " at this run's setup and hold cost"))
     for name, minutes in PLANNED.items():

@@ -24,9 +24,6 @@ CHECK_TYPES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_", "skew_", 
 
 SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")
 
-# Arc kinds that Anark does not derive yet, each counted under its pending row
-PRESET_CLEAR_ROW = "build:preset-clear-arcs"
-
 MISS_KINDS = ("refused", "events", "behaviour", "storage", "pins", "arcs")
 
 
@@ -147,17 +144,6 @@ def compare_arcs(kit_arcs, ours, roles, cell="the cell"):
             findings.append(f"{text} is split by when in the kit ({whens(kit[key])}), the same edge of "
                             "Anark's combinational arc")
             continue
-
-        # Preset and clear arcs, derived as combinational until their kind is built
-        if roles.get(related) in ASYNCHRONOUS:
-            if key in kit and timing_type in ASYNCHRONOUS and any(
-                    found[:3] == (pin, related, "combinational") for found in mine):
-                built.append((PRESET_CLEAR_ROW, f"the kit's {text}"))
-                continue
-            if key in mine and timing_type == "combinational" and any(
-                    found[:2] == (pin, related) and found[2] in ASYNCHRONOUS for found in kit):
-                built.append((PRESET_CLEAR_ROW, f"Anark's {text}"))
-                continue
 
         side = "in the kit and not derived by Anark" if key in kit else "derived by Anark and not in the kit"
         misses.append(("arcs", f"{text} is {side}"))

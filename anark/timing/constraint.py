@@ -7,6 +7,7 @@ import numpy
 
 from anark.errors import AnarkError
 from anark.arcs import ArcError
+from anark.arcs.checks import ASYNCHRONOUS_ROLES
 from anark.testbench import PS, Placed, node
 
 REACH_HOLD = 100 * PS
@@ -85,7 +86,7 @@ def unsupported(discovery):
     if group != "ff":
         return f"constraints of a {group} are not built yet"
     roles = {pin: discovery["pins"][pin]["role"] for pin in discovery["inputs"]}
-    others = sorted(pin for pin, role in roles.items() if role not in ("clock", "data"))
+    others = sorted(pin for pin, role in roles.items() if role not in ("clock", "data") + ASYNCHRONOUS_ROLES)
     if others:
         return f"constraints of {', '.join(others)} ({', '.join(roles[pin] for pin in others)}) are not built yet"
     if list(roles.values()).count("data") != 1:
@@ -111,6 +112,15 @@ class Constraints:
         self.idle = 0 if self.active == "rise" else 1
         self.outputs = list(discovery["outputs"])
 
+        # clear and preset pins: the level that asserts each, and the stored value it forces
+        self.asserted, self.forced = {}, {}
+        for role in ASYNCHRONOUS_ROLES:
+            text = storage.get(role)
+            if text:
+                pin = text.lstrip("!")
+                self.asserted[pin] = 0 if text.startswith("!") else 1
+                self.forced[pin] = 0 if role == "clear" else 1
+
     # state and expectations from discovered events
 
     def reach(self, vector, state):
@@ -126,9 +136,18 @@ class Constraints:
         raise ArcError(f"{self.discovery['cell']}: no discovered event toggles {pin} from {vector} with IQ={state}")
 
     def vector(self, **levels):
+        """Input levels: those given, clear and preset released, and every other input low."""
         found = {pin: 0 for pin in self.discovery["inputs"]}
+        found.update({pin: 1 - level for pin, level in self.asserted.items()})
         found.update(levels)
         return found
+
+    def stored(self, vector):
+        """The one stored value that discovery reaches under a vector with clear or preset asserted."""
+        values = {event["state"]["IQ"] for event in self.discovery["events"] if event["before"] == vector}
+        if len(values) != 1:
+            raise ArcError(f"{self.discovery['cell']}: {vector} holds stored values {sorted(values)}, not one")
+        return values.pop()
 
     # decks
 
@@ -206,6 +225,79 @@ class Constraints:
         expected = self.response(self.clock, self.vector(**{self.clock: self.idle, data: new}), old)
         title = f"{self.discovery['cell']} pulse {'high' if level else 'low'} {data}={new} {slew / PS:g} at {width / PS:.4g} ps"
         return self._deck(title, reach, placed, SETTLE, "change", launch, expected)
+
+    def release(self, pin, check, constrained_slew, related_slew, separation):
+        """Recovery or removal: a clear or preset pin released before or after the active clock edge.
+
+        The trial starts with the pin asserted and the data at the value that the clock edge would
+        load against it. For recovery the pin is released separation before the edge, and the
+        output must take the clocked value; for removal it is released separation after the edge,
+        and the output must keep the asserted value."""
+        forced = self.forced[pin]
+        data = self.data[0]
+        asserted = self.vector(**{self.clock: self.idle, pin: self.asserted[pin], data: 1 - forced})
+        reach = self.reach(asserted, forced)
+        if check == "recovery":
+            expected = self.response(self.clock, self.vector(**{self.clock: self.idle, data: 1 - forced}), forced)
+            kind, offset = "change", -separation
+        else:
+            expected = {output: "still" for output in self.outputs}
+            kind, offset = "keep", separation
+        clock_at = 0.0
+        placed = [
+            Placed(pin, 1 - self.asserted[pin], clock_at + offset, constrained_slew, "release"),
+            Placed(self.clock, 1 - self.idle, clock_at, related_slew, "clock"),
+        ]
+        title = (f"{self.discovery['cell']} {check} {pin} {constrained_slew / PS:g} {related_slew / PS:g}"
+                 f" at {separation / PS:.4g} ps")
+        return self._deck(title, reach, placed, SETTLE, kind, clock_at, expected)
+
+    def asynchronous_pulse(self, pin, slew, width, clock_level):
+        """A pulse that asserts a clear or preset pin for width; the output must take the forced value.
+
+        The cell starts storing the other value, with the data at that value too, so the pulse
+        must move the output, and the output must stay there after the pin is released."""
+        forced = self.forced[pin]
+        data = self.data[0]
+        vector = self.vector(**{self.clock: clock_level, data: 1 - forced})
+        reach = self.reach(vector, 1 - forced)
+        expected = self.response(pin, vector, 1 - forced)
+        if all(value == "still" for value in expected.values()):
+            raise ArcError(f"{self.discovery['cell']}: asserting {pin} from {vector} moves no output")
+        placed = [
+            Placed(pin, self.asserted[pin], 0.0, slew, "lead"),
+            Placed(pin, 1 - self.asserted[pin], width, slew, "trail"),
+        ]
+        title = (f"{self.discovery['cell']} pulse {pin} {self.clock}={clock_level} {slew / PS:g}"
+                 f" at {width / PS:.4g} ps")
+        return self._deck(title, reach, placed, SETTLE, "change", 0.0, expected)
+
+    def both_released(self, pin, related, check, constrained_slew, related_slew, separation, clock_level):
+        """Clear and preset asserted together, then released: pin before related (setup) or after (hold).
+
+        What the output must do is read from discovery: the move, or none, of releasing the first
+        pin alone while the other is still asserted. A move is measured from the first pin's edge."""
+        data = self.data[0]
+        both = self.vector(**{self.clock: clock_level, data: 0, pin: self.asserted[pin],
+                              related: self.asserted[related]})
+        state = self.stored(both)
+        reach = self.reach(both, state)
+        first, second = (pin, related) if check == "setup" else (related, pin)
+        expected = self.response(first, both, state)
+        between = dict(both, **{first: 1 - self.asserted[first]})
+        if any(value != "still" for value in self.response(second, between, self.stored(between)).values()):
+            raise ArcError(f"{self.discovery['cell']}: releasing {second} after {first} moves the output again,"
+                           " so no outcome of the order can be judged")
+        kind = "keep" if all(value == "still" for value in expected.values()) else "change"
+        offset = -separation if check == "setup" else separation
+        placed = [
+            Placed(related, 1 - self.asserted[related], 0.0, related_slew, "related"),
+            Placed(pin, 1 - self.asserted[pin], offset, constrained_slew, "pin"),
+        ]
+        launch = offset if first == pin else 0.0
+        title = (f"{self.discovery['cell']} non_seq_{check} {pin} {related} {self.clock}={clock_level}"
+                 f" {constrained_slew / PS:g} {related_slew / PS:g} at {separation / PS:.4g} ps")
+        return self._deck(title, reach, placed, SETTLE, kind, launch, expected)
 
     # judgement
 
@@ -570,16 +662,6 @@ def predicted(limits, slews_1, slews_2, i, j):
     return along([limits[(0, b)] for b in range(j)], slews_2)
 
 
-def constraint_kinds(constraints):
-    prefix = "rising" if constraints.active == "rise" else "falling"
-    kinds = []
-    for pin in constraints.data:
-        for check in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                kinds.append((pin, f"{check}_{prefix}", check, edge))
-    return kinds
-
-
 def loaded(check, edge):
     """The value that the clock edge loads in a setup or hold trial that changes the output."""
     return int(edge == "rise") if check == "setup" else int(edge == "fall")
@@ -639,60 +721,6 @@ def capture_references(pool, constraints, keys):
     makes = [lambda pin=pin, value=value, slew=slew: constraints.setup(
         pin, "rise" if value else "fall", REFERENCE_SLEW, slew, LONG_SEPARATION) for pin, value, slew in keys]
     return dict(zip(keys, references(pool, constraints, makes)))
-
-
-def grid_tables(pool, constraints, index_1, index_2):
-    """Setup and hold tables by waves along the anti-diagonals, each point started from a neighbour."""
-    slews_1 = [value * PS for value in index_1]
-    slews_2 = [value * PS for value in index_2]
-    kinds = constraint_kinds(constraints)
-    refs = capture_references(pool, constraints, [
-        (pin, loaded(check, edge), related) for pin, _, check, edge in kinds for related in slews_2
-    ])
-    limits = {}
-    searches = []
-    for wave in range(len(slews_1) + len(slews_2) - 1):
-        batch = []
-        for i, constrained in enumerate(slews_1):
-            j = wave - i
-            if not 0 <= j < len(slews_2):
-                continue
-            related = slews_2[j]
-            for pin, _, check, edge in kinds:
-                key = (pin, check, edge, constrained, related)
-                if i or j:
-                    known = {
-                        (a, b): limits[(pin, check, edge, slews_1[a], slews_2[b])]
-                        for a in range(i + 1) for b in range(j + 1) if (a, b) != (i, j)
-                    }
-                    bracket = predicted(known, slews_1, slews_2, i, j)
-                else:
-                    bracket = ORIGIN_BRACKET
-                make = make_trial(constraints, check, pin, edge, constrained, related)
-                batch.append(Search(key, make, *bracket, FULL_BRACKET, reference=refs[(pin, loaded(check, edge), related)]))
-        run_searches(pool, constraints, batch)
-        settle_holds(pool, constraints, [search for search in batch if search.key[1] == "hold"])
-        for search in batch:
-            limits[search.key] = search.passing
-        searches += batch
-
-    tables = []
-    for pin, timing_type, check, edge in kinds:
-        values = [[limits[(pin, check, edge, c, r)] / PS for r in slews_2] for c in slews_1]
-        tables.append({"pin": pin, "timing_type": timing_type, "edge": edge, "values": values})
-    trials = sum(search.trials for search in searches) + len(refs)
-    return merge_edges(tables, index_1, index_2, constraints.clock), trials
-
-
-def merge_edges(tables, index_1, index_2, clock):
-    merged = {}
-    for table in tables:
-        entry = merged.setdefault((table["pin"], table["timing_type"]), {
-            "pin": table["pin"], "related_pin": clock, "timing_type": table["timing_type"], "tables": {},
-        })
-        name = "rise_constraint" if table["edge"] == "rise" else "fall_constraint"
-        entry["tables"][name] = {"index_1": list(index_1), "index_2": list(index_2), "values": table["values"]}
-    return list(merged.values())
 
 
 def pulse_tables(pool, constraints, index):

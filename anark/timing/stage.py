@@ -6,9 +6,14 @@ from anark.formats import kit_index
 from anark.spice.meter import Meter, cell_pool
 from anark.testbench import FF, open_bench
 from anark.timing.capacitance import measure_capacitance
-from anark.timing.constraint import Constraints, grid_tables, pulse_tables, unsupported
-from anark.timing.delay import measure_arc
-from anark.timing.gate import run_gate as gate_points, worst_by_table
+from anark.timing.constraint import Constraints, pulse_tables, unsupported
+from anark.timing.delay import measure_arc, measure_asynchronous_arc
+from anark.timing.fixed import FIXED_POINTS, FixedError, fixed_entries
+from anark.timing.gate import gate_items, measure_items, point_text, run_gate as gate_points, worst_by_table
+from anark.timing.kinds import (
+    all_kinds, asynchronous_pulse_tables, consistency_misses, kind_tables, non_seq_kinds, release_kinds,
+    setup_hold_kinds,
+)
 
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
@@ -48,7 +53,12 @@ def run_timing(kit, build, cell):
         measured = []
         for arc in arcs:
             if discovery["pins"][arc["related_pin"]]["role"] in ASYNCHRONOUS:
-                print(f"{cell}: {arc['related_pin']} to {arc['pin']} is asynchronous and not measured yet")
+                (edge,) = arc["events"]
+                index_1, index_2 = kit_index(library, cell, arc["pin"], arc["related_pin"], f"cell_{edge}")
+                print(f"{cell}: {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}) on"
+                      f" {len(index_1)} by {len(index_2)} points")
+                measured.append(measure_asynchronous_arc(
+                    pool, bench, discovery, arc, index_1, index_2, BOUND_PCT, BOUND_PS))
                 continue
             index_1, index_2 = kit_index(library, cell, arc["pin"], arc["related_pin"], "cell_rise")
             print(f"{cell}: {arc['related_pin']} to {arc['pin']} on {len(index_1)} by {len(index_2)} points")
@@ -82,6 +92,43 @@ def constraint_index(profile, constraints, library, cell):
     return index_1, index_2, pulse_index
 
 
+def kind_index(profile, library, cell, kind):
+    """The slews of one kind's table in ps: the sample grid, or the kit's index of the same group."""
+    if profile == "sample":
+        return SAMPLE_GRID, SAMPLE_GRID
+    return kit_index(library, cell, kind.pin, kind.related_pin, kind.table, timing_type=kind.timing_type)
+
+
+def asynchronous_tables(pool, meter, profile, constraints, library, cell):
+    """Recovery, removal, the checks between clear and preset, and their pulse widths."""
+    entries, trials = [], {}
+    for name, family in (("recovery_removal", release_kinds), ("non_seq", non_seq_kinds)):
+        groups = {}
+        for kind in family(constraints):
+            index = kind_index(profile, library, cell, kind)
+            groups.setdefault((tuple(index[0]), tuple(index[1])), []).append(kind)
+        count = 0
+        for (index_1, index_2), kinds in sorted(groups.items()):
+            print(f"{cell}: {name.replace('_', ' ')} of {len(kinds)} tables on {len(index_1)} by {len(index_2)} slews")
+            found, used = kind_tables(pool, constraints, kinds, list(index_1), list(index_2))
+            entries += found
+            count += used
+        trials[name] = count
+        meter.close(name)
+    pins = sorted(constraints.asserted)
+    if profile == "sample":
+        index = SAMPLE_GRID
+    else:
+        found = {tuple(kit_index(library, cell, pin, pin, f"{'fall' if constraints.asserted[pin] == 0 else 'rise'}"
+                                 "_constraint", timing_type="min_pulse_width")[0]) for pin in pins}
+        if len(found) != 1:
+            raise ArcError(f"{cell}: the kit's pulse widths of {', '.join(pins)} have different indices")
+        index = list(found.pop())
+    found, trials["asynchronous_pulse"] = asynchronous_pulse_tables(pool, constraints, index)
+    meter.close("asynchronous_pulse")
+    return entries + found, trials
+
+
 def rounded(entries):
     for entry in entries:
         for table in entry["tables"].values():
@@ -105,11 +152,17 @@ def run_constraints(kit, build, cell, profile):
     print(f"{cell}: setup and hold on {len(index_1)} by {len(index_2)} slews, pulse width on {len(pulse_index)}")
     with cell_pool(kit, build, cell) as pool:
         meter = Meter(pool)
-        entries, grid_trials = grid_tables(pool, constraints, index_1, index_2)
+        entries, grid_trials = kind_tables(pool, constraints, setup_hold_kinds(constraints), index_1, index_2)
         meter.close("setup_hold")
         pulse, pulse_trials = pulse_tables(pool, constraints, pulse_index)
         meter.close("min_pulse_width")
+        trials = {"setup_hold": grid_trials, "min_pulse_width": pulse_trials}
+        if constraints.asserted:
+            more, counts = asynchronous_tables(pool, meter, profile, constraints, library, cell)
+            entries += more
+            trials.update(counts)
     entries = rounded(entries + [pulse])
+    contradictions = consistency_misses(entries)
     for entry in entries:
         for name, table in sorted(entry["tables"].items()):
             rows = table["values"] if "index_2" in table else [table["values"]]
@@ -117,9 +170,11 @@ def run_constraints(kit, build, cell, profile):
             print(f"  {entry['timing_type']} {entry['pin']} {name}: {min(flat):.2f} to {max(flat):.2f} ps")
     save_json(out, {
         "cell": cell, "profile": profile, "entries": entries,
-        "trials": {"setup_hold": grid_trials, "min_pulse_width": pulse_trials}, **meter.record(),
+        "trials": trials, "contradictions": contradictions, **meter.record(),
     })
-    return 0
+    for line in contradictions:
+        print(f"{cell}: {line}")
+    return 1 if contradictions else 0
 
 
 def run_gate(kit, build, cell, profile):
@@ -137,10 +192,7 @@ def run_gate(kit, build, cell, profile):
         meter = Meter(pool)
         items = gate_points(pool, constraints, measured["entries"])
         meter.close("constraint_gate")
-    for item in items:
-        print(f"{'pass' if item['passes'] else 'MISS'}: {cell} {item['timing_type']} {item['pin']} {item['table']}"
-              f" at {item['constrained_ps']:g}/{item['related_ps']:g} ps: table {item['table_ps']:.2f} ps,"
-              f" direct {item['direct_ps']:.2f} ps, error {item['error_ps']:+.2f} ps")
+    print_items(cell, items)
     misses = [item for item in items if not item["passes"]]
     save_json(out, {
         "cell": cell, "profile": profile, "items": items, "worst": worst_by_table(items),
@@ -149,4 +201,40 @@ def run_gate(kit, build, cell, profile):
     if misses:
         print(f"{cell}: {len(misses)} of {len(items)} gate points miss the 3 ps bound")
         return 1
+    return 0
+
+
+def print_items(cell, items):
+    for item in items:
+        print(f"{'pass' if item['passes'] else 'MISS'}: {cell} {item['timing_type']} {item['pin']} {item['table']}"
+              f" at {point_text(item)} ps: table {item['table_ps']:.2f} ps,"
+              f" direct {item['direct_ps']:.2f} ps, error {item['error_ps']:+.2f} ps")
+
+
+def run_fixed(kit, build, cell, library_path):
+    """The fixed points of a cell outside the sample, from the committed library, searched directly."""
+    from anark.formats import read_liberty
+
+    points = FIXED_POINTS.get(cell)
+    if not points:
+        raise FixedError(f"{cell} has no fixed constraint points")
+    library = read_liberty(library_path)
+    constraints, _ = constraint_setup(kit, build, cell)
+    kinds = all_kinds(constraints)
+    items = []
+    for entry, point in fixed_entries(library, cell, points):
+        items += gate_items([entry], kinds, point)
+    with cell_pool(kit, build, cell) as pool:
+        meter = Meter(pool)
+        items = measure_items(pool, constraints, kinds, items)
+        meter.close("fixed_points")
+    print_items(cell, items)
+    misses = [item for item in items if not item["passes"]]
+    save_json(build.cell(cell) / "fixed.json", {
+        "cell": cell, "library": str(library_path), "items": items, "misses": len(misses), **meter.record(),
+    })
+    if misses:
+        print(f"{cell}: {len(misses)} of {len(items)} fixed points miss the 3 ps bound")
+        return 1
+    print(f"{cell}: {len(items)} fixed points within the 3 ps bound of the committed library")
     return 0

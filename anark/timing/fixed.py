@@ -1,0 +1,47 @@
+"""Fixed constraint points of cells outside the sample, re-measured in CI from the committed library"""
+
+from anark.errors import AnarkError
+from anark.formats import LibertyError, kit_table
+
+# One point at least of each kind of check that the cell's committed tables hold, each at a slew
+# pair off the full grid (the constraint gate's own pairs). A pulse width has one axis.
+FIXED_POINTS = {
+    "DFFASRHQNx1_ASAP7_75t_R": [
+        ("D", "CLK", "setup_rising", "rise_constraint", 60.0, 120.0),
+        ("D", "CLK", "hold_rising", "fall_constraint", 140.0, 260.0),
+        ("RESETN", "CLK", "recovery_rising", "rise_constraint", 12.0, 30.0),
+        ("RESETN", "CLK", "removal_rising", "rise_constraint", 250.0, 250.0),
+        ("SETN", "CLK", "recovery_rising", "rise_constraint", 60.0, 120.0),
+        ("SETN", "CLK", "removal_rising", "rise_constraint", 140.0, 260.0),
+        ("RESETN", "RESETN", "min_pulse_width", "fall_constraint", 60.0, None),
+        ("SETN", "SETN", "min_pulse_width", "fall_constraint", 140.0, None),
+        ("RESETN", "SETN", "non_seq_setup_rising", "rise_constraint", 12.0, 30.0),
+        ("RESETN", "SETN", "non_seq_hold_rising", "rise_constraint", 60.0, 120.0),
+        ("SETN", "RESETN", "non_seq_setup_rising", "rise_constraint", 140.0, 260.0),
+        ("SETN", "RESETN", "non_seq_hold_rising", "rise_constraint", 250.0, 250.0),
+    ],
+}
+
+
+class FixedError(AnarkError):
+    pass
+
+
+def fixed_entries(library, cell, points):
+    """The committed tables that the fixed points need, as constraint entries, and the gate's points.
+
+    Each point is judged on its own table alone, so every point is its own entry."""
+    found = []
+    for pin, related, timing_type, table, constrained, related_ps in points:
+        try:
+            values = kit_table(library, cell, pin, related, table, timing_type=timing_type)
+        except LibertyError as error:
+            raise FixedError(f"{cell}: the committed library has no {timing_type} {table} of {pin}"
+                             f" against {related}: {error}") from error
+        if values["index_2"]:
+            shaped = {"index_1": values["index_1"], "index_2": values["index_2"], "values": values["values"]}
+        else:
+            shaped = {"index_1": values["index_1"], "values": values["values"][0]}
+        entry = {"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": {table: shaped}}
+        found.append((entry, ((constrained, related_ps if related_ps is not None else constrained),)))
+    return found
