@@ -703,15 +703,6 @@ def settle(pool, constraints, pairs):
         search.second = True
 
 
-def settle_holds(pool, constraints, searches):
-    """Raise each hold limit to where the output that keeps its value also holds."""
-    settle(pool, constraints, [
-        (search, make_trial(constraints, "hold", search.key[0], search.key[2], *search.key[3:5], keep=True),
-         None, 2 * PS)
-        for search in searches
-    ])
-
-
 def capture_references(pool, constraints, keys):
     """The clock-to-output arrival of each capture with the data long settled, keyed by (pin, value, slew).
 
@@ -721,52 +712,3 @@ def capture_references(pool, constraints, keys):
     makes = [lambda pin=pin, value=value, slew=slew: constraints.setup(
         pin, "rise" if value else "fall", REFERENCE_SLEW, slew, LONG_SEPARATION) for pin, value, slew in keys]
     return dict(zip(keys, references(pool, constraints, makes)))
-
-
-def pulse_tables(pool, constraints, index):
-    """min_pulse_width of the clock, high and low, over its slew, loading either data value.
-
-    Each point is searched on the data value that bound at the slew before, and the other value
-    is run at that limit and searched from there only where it fails."""
-    data = constraints.data[0]
-    slews = [value * PS for value in index]
-    refs = capture_references(pool, constraints, [(data, new, slew) for new in (1, 0) for slew in slews])
-    limits = {1: [], 0: []}
-    first = {1: 1, 0: 1}
-    searches = []
-
-    def maker(level, slew, new):
-        return lambda width: constraints.pulse(level, slew, width, data, new)
-
-    for position, slew in enumerate(slews):
-        batch = []
-        for level in (1, 0):
-            full = (LOW_WIDTH, 2.5 * slew + max(refs[(data, 1, slew)], refs[(data, 0, slew)]))
-            if position:
-                bracket = along(limits[level], slews, PULSE_WIDTHS)
-                bracket = (max(bracket[0], LOW_WIDTH), max(bracket[1], LOW_WIDTH + RESOLUTION))
-            else:
-                # start between a quarter of the clock-to-output delay and all of it
-                delay = max(refs[(data, 1, slew)], refs[(data, 0, slew)])
-                bracket = (max(delay / 4, LOW_WIDTH), delay)
-            new = first[level]
-            batch.append(Search((level, slew, new), maker(level, slew, new), *bracket, full,
-                                reference=refs[(data, new, slew)]))
-        run_searches(pool, constraints, batch)
-        settle(pool, constraints, [
-            (search, maker(search.key[0], slew, 1 - search.key[2]), refs[(data, 1 - search.key[2], slew)],
-             2 * PS + 0.1 * slew)
-            for search in batch
-        ])
-        for search in batch:
-            level, _, new = search.key
-            limits[level].append(search.passing)
-            if search.second:
-                first[level] = 1 - new
-        searches += batch
-    tables = {
-        "rise_constraint": {"index_1": list(index), "values": [value / PS for value in limits[1]]},
-        "fall_constraint": {"index_1": list(index), "values": [value / PS for value in limits[0]]},
-    }
-    trials = sum(search.trials for search in searches) + len(refs)
-    return {"pin": constraints.clock, "related_pin": constraints.clock, "timing_type": "min_pulse_width", "tables": tables}, trials

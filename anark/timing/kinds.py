@@ -135,6 +135,17 @@ def pulse_kinds(constraints):
     return kinds
 
 
+def clock_pulse_kinds(constraints):
+    """The clock's high and low pulses, each loading either data value (D=1 searched first)."""
+    data = constraints.data[0]
+    return [Kind(
+        constraints.clock, constraints.clock, "min_pulse_width", table,
+        lambda c, r, new, level=level: lambda width: constraints.pulse(level, c, width, data, new),
+        lambda c, r, new: ("capture", data, new, c),
+        (1, 0), lambda c: 2 * PS + 0.1 * c, adaptive=True,
+    ) for level, table in ((1, "rise_constraint"), (0, "fall_constraint"))]
+
+
 def all_kinds(constraints):
     """Every searched kind of the cell, by Liberty name."""
     kinds = setup_hold_kinds(constraints)
@@ -216,13 +227,13 @@ def kind_tables(pool, constraints, kinds, index_1, index_2):
     return list(entries.values()), trials
 
 
-def asynchronous_pulse_tables(pool, constraints, index):
-    """min_pulse_width of each clear and preset pin over its slew, the larger of the two clock levels.
+def pulse_tables(pool, constraints, kinds, index):
+    """min_pulse_width tables of one axis over the pin's slew, each point the largest over levels.
 
-    Each point is searched at the clock level that bound at the slew before (low at the first
-    slew), and the other level is run at that limit and searched from there only where it fails."""
+    Each point is searched at the level that bound at the slew before (the first level at the
+    first slew), and the other level is run at that limit and searched from there only where it
+    fails."""
     slews = [value * PS for value in index]
-    kinds = pulse_kinds(constraints)
     refs = resolve(pool, constraints, reference_keys(kinds, [(slew, None) for slew in slews]))
     limits = {kind.name: [] for kind in kinds}
     bound = {}
@@ -237,7 +248,7 @@ def asynchronous_pulse_tables(pool, constraints, index):
                 bracket = along(limits[kind.name], slews, PULSE_WIDTHS)
                 bracket = (max(bracket[0], LOW_WIDTH), max(bracket[1], LOW_WIDTH + RESOLUTION))
             else:
-                # start between a quarter of the assertion's delay and all of it
+                # start between a quarter of the delay that the pulse launches and all of it
                 bracket = (max(delay / 4, LOW_WIDTH), delay)
             placed.append((kind, Search((kind.name, slew, None), kind.make(slew, None, order[0]), *bracket, full,
                                         reference=refs[kind.reference(slew, None, order[0])]), order))
@@ -247,10 +258,13 @@ def asynchronous_pulse_tables(pool, constraints, index):
             limits[kind.name].append(search.passing)
             bound[kind.name] = order[1] if search.second else order[0]
         searches += [search for _, search, _ in placed]
-    entries = [{"pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type,
-                "tables": {kind.table: {"index_1": list(index), "values": [value / PS for value in limits[kind.name]]}}}
-               for kind in kinds]
-    return entries, sum(search.trials for search in searches) + len(refs)
+    entries = {}
+    for kind in kinds:
+        entry = entries.setdefault((kind.pin, kind.related_pin, kind.timing_type), {
+            "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "tables": {},
+        })
+        entry["tables"][kind.table] = {"index_1": list(index), "values": [value / PS for value in limits[kind.name]]}
+    return list(entries.values()), sum(search.trials for search in searches) + len(refs)
 
 
 def direct_searches(pool, constraints, items, start_width):

@@ -6,13 +6,13 @@ from anark.formats import kit_index
 from anark.spice.meter import Meter, cell_pool
 from anark.testbench import FF, open_bench
 from anark.timing.capacitance import measure_capacitance
-from anark.timing.constraint import Constraints, pulse_tables, unsupported
+from anark.timing.constraint import Constraints, unsupported
 from anark.timing.delay import measure_arc, measure_asynchronous_arc
 from anark.timing.fixed import FIXED_POINTS, FixedError, fixed_entries
 from anark.timing.gate import gate_items, measure_items, point_text, run_gate as gate_points, worst_by_table
 from anark.timing.kinds import (
-    all_kinds, asynchronous_pulse_tables, consistency_misses, kind_tables, non_seq_kinds, release_kinds,
-    setup_hold_kinds,
+    all_kinds, clock_pulse_kinds, consistency_misses, kind_tables, non_seq_kinds, pulse_kinds, pulse_tables,
+    release_kinds, setup_hold_kinds,
 )
 
 BOUND_PCT = 5.0
@@ -124,7 +124,7 @@ def asynchronous_tables(pool, meter, profile, constraints, library, cell):
         if len(found) != 1:
             raise ArcError(f"{cell}: the kit's pulse widths of {', '.join(pins)} have different indices")
         index = list(found.pop())
-    found, trials["asynchronous_pulse"] = asynchronous_pulse_tables(pool, constraints, index)
+    found, trials["asynchronous_pulse"] = pulse_tables(pool, constraints, pulse_kinds(constraints), index)
     meter.close("asynchronous_pulse")
     return entries + found, trials
 
@@ -154,14 +154,14 @@ def run_constraints(kit, build, cell, profile):
         meter = Meter(pool)
         entries, grid_trials = kind_tables(pool, constraints, setup_hold_kinds(constraints), index_1, index_2)
         meter.close("setup_hold")
-        pulse, pulse_trials = pulse_tables(pool, constraints, pulse_index)
+        pulses, pulse_trials = pulse_tables(pool, constraints, clock_pulse_kinds(constraints), pulse_index)
         meter.close("min_pulse_width")
         trials = {"setup_hold": grid_trials, "min_pulse_width": pulse_trials}
         if constraints.asserted:
             more, counts = asynchronous_tables(pool, meter, profile, constraints, library, cell)
             entries += more
             trials.update(counts)
-    entries = rounded(entries + [pulse])
+    entries = rounded(entries + pulses)
     contradictions = consistency_misses(entries)
     for entry in entries:
         for name, table in sorted(entry["tables"].items()):

@@ -7,19 +7,19 @@ roles, and the arc set by pin, related pin, timing_type and timing_sense. A diff
 finding, and a difference whose kind is not built yet is counted under its pending row. Every other
 difference is a miss, and each miss must stand on the pending list as `discovery:CELL:KIND`.
 
-Run: make survey at commit a38affb, 2026-12-20.
+Run: make survey at commit 4f33375, 2026-12-20.
 
 | Flavour | Kit Liberty | Cells | Discovered | Refused | Cells with misses | Seconds |
 | --- | --- | --- | --- | --- | --- | --- |
-| R | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 23.3 |
-| L | asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 23.6 |
-| SL | asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 26.6 |
+| R | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 20.9 |
+| L | asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 24.6 |
+| SL | asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 33 | 33 | 0 | 0 | 26.7 |
 
 ## RVT cells
 
 | Cell | Storage | Functions | Pins by role | Arcs found | Findings |
 | --- | --- | --- | --- | --- | --- |
-| DFFASRHQNx1_ASAP7_75t_R | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 3 delay, 13 checks | 13 when splits; 5 under build:preset-clear-arcs |
+| DFFASRHQNx1_ASAP7_75t_R | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 4 delay, 13 checks | 16 when splits |
 | DFFHQNx1_ASAP7_75t_R | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx2_ASAP7_75t_R | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx3_ASAP7_75t_R | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
@@ -57,7 +57,7 @@ Run: make survey at commit a38affb, 2026-12-20.
 
 | Cell | Storage | Functions | Pins by role | Arcs found | Findings |
 | --- | --- | --- | --- | --- | --- |
-| DFFASRHQNx1_ASAP7_75t_L | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 3 delay, 13 checks | 13 when splits; 5 under build:preset-clear-arcs |
+| DFFASRHQNx1_ASAP7_75t_L | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 4 delay, 13 checks | 16 when splits |
 | DFFHQNx1_ASAP7_75t_L | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx2_ASAP7_75t_L | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx3_ASAP7_75t_L | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
@@ -95,7 +95,7 @@ Run: make survey at commit a38affb, 2026-12-20.
 
 | Cell | Storage | Functions | Pins by role | Arcs found | Findings |
 | --- | --- | --- | --- | --- | --- |
-| DFFASRHQNx1_ASAP7_75t_SL | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 3 delay, 13 checks | 13 when splits; 5 under build:preset-clear-arcs |
+| DFFASRHQNx1_ASAP7_75t_SL | ff on the rise edge of CLK | QN = IQN | clear: RESETN; clock: CLK; data: D; output: QN; preset: SETN | 4 delay, 13 checks | 16 when splits |
 | DFFHQNx1_ASAP7_75t_SL | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx2_ASAP7_75t_SL | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
 | DFFHQNx3_ASAP7_75t_SL | ff on the rise edge of CLK | QN = IQN | clock: CLK; data: D; output: QN | 1 delay, 3 checks | 1 when split |
@@ -131,11 +131,9 @@ Run: make survey at commit a38affb, 2026-12-20.
 
 ## Findings
 
-- DFFASRHQNx1 (R L SL): build:preset-clear-arcs: Anark's RESETN to QN (combinational, negative_unate)
-- DFFASRHQNx1 (R L SL): build:preset-clear-arcs: Anark's SETN to QN (combinational, positive_unate)
-- DFFASRHQNx1 (R L SL): build:preset-clear-arcs: the kit's RESETN to QN (preset, negative_unate)
-- DFFASRHQNx1 (R L SL): build:preset-clear-arcs: the kit's SETN to QN (clear, positive_unate)
-- DFFASRHQNx1 (R L SL): build:preset-clear-arcs: the kit's SETN to QN (preset, positive_unate)
+- DFFASRHQNx1 (R L SL): RESETN to QN (preset, negative_unate) is split by when in the kit ((!CLK * !D * SETN); (!CLK * D * SETN); (CLK * SETN); no when), one group in Anark
+- DFFASRHQNx1 (R L SL): SETN to QN (clear, positive_unate) is split by when in the kit ((!CLK * !D * !RESETN); (!CLK * !D * RESETN); (!CLK * D * !RESETN); (!CLK * D * RESETN); (CLK * !RESETN); (CLK * RESETN); no when), one group in Anark
+- DFFASRHQNx1 (R L SL): SETN to QN (preset, positive_unate) is split by when in the kit ((!CLK * !D * !RESETN); (!CLK * D * !RESETN); (CLK * !RESETN); no when), one group in Anark
 - DFFASRHQNx1 (R L SL): hold_rising of D against CLK is split by when in the kit ((RESETN * SETN); no when), one group in Anark
 - DFFASRHQNx1 (R L SL): min_pulse_width of CLK is split by when in the kit ((!D * RESETN * SETN); (D * RESETN * SETN)), one group in Anark
 - DFFASRHQNx1 (R L SL): min_pulse_width of RESETN is split by when in the kit ((!CLK * SETN); (CLK * SETN)), one group in Anark
