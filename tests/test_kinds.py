@@ -286,3 +286,15 @@ def test_fixed_points_name_their_cell():
 
 
 COMMITTED_LIBRARY = "lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib"
+
+
+def test_a_reference_never_run_fails():
+    print("kinds: a trial that keeps its output has no reference; a key that was never run fails the search")
+    from anark.timing.constraint import SearchError
+    from anark.timing.kinds import looked_up
+
+    refs = {("capture", "D", 1, 5e-12): 6e-11}
+    assert looked_up(refs, None) is None
+    assert looked_up(refs, ("capture", "D", 1, 5e-12)) == 6e-11
+    with pytest.raises(SearchError, match="no reference was run"):
+        looked_up(refs, ("capture", "D", 0, 5e-12))

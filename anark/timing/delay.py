@@ -3,7 +3,7 @@
 from anark.arcs import ArcError, side_sets, when_of
 from anark.testbench import FF, PS, add_event, node
 from anark.timing.interp import interpolate
-from anark.timing.refine import Refined, key, refine
+from anark.timing.refine import key, refine, tables_from
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ASYNCHRONOUS_TYPES = ("clear", "preset")
@@ -136,25 +136,16 @@ def group_states(values, count, names, bound_pct, bound_ps):
     return groups
 
 
-def largest(refined, members, names):
-    """Tables holding, at every point, the largest value over the member states."""
-    return {
-        name: [[max(refined.checked[key(x, y)][f"{state}:{name}"] for state in members) for y in refined.index_2]
-               for x in refined.index_1]
-        for name in names
-    }
-
-
-def table_misses(refined, tables, names, bound_pct, bound_ps):
+def table_misses(index_1, index_2, measured_points, tables, names, bound_pct, bound_ps):
     """Check points where a written table's interpolation misses the full bound."""
     misses = []
-    grid = {key(x, y) for x in refined.index_1 for y in refined.index_2}
-    for point_key, point in refined.checked.items():
+    grid = {key(x, y) for x in index_1 for y in index_2}
+    for point_key, point in measured_points.items():
         if point_key in grid:
             continue
         for name in names:
             measured = point[name]
-            guess = interpolate(refined.index_1, refined.index_2, tables[name], *point_key)
+            guess = interpolate(index_1, index_2, tables[name], *point_key)
             if abs(guess - measured) > max(abs(measured) * bound_pct / 100, bound_ps):
                 misses.append({"table": name, "slew_ps": point_key[0], "load_ff": point_key[1],
                                "measured_ps": measured, "interpolated_ps": guess})
@@ -196,18 +187,14 @@ def measure_asynchronous_arc(pool, bench, discovery, arc, index_1, index_2, boun
     print(f"  added {refined.added[0]} slews and {refined.added[1]} loads; {len(groups)} groups by when")
 
     everything = list(range(len(states)))
-    for point in refined.checked.values():
-        for name in names:
-            point[name] = max(point[f"{state}:{name}"] for state in everything)
     written = []
     for members in ([everything] if len(groups) > 1 else []) + groups:
-        tables = largest(refined, members, names)
+        # each point's slowest member, on the grid and at the refinement's check points
+        slowest = {point_key: {name: max(point[f"{state}:{name}"] for state in members) for name in names}
+                   for point_key, point in refined.checked.items()}
+        tables = tables_from(slowest, refined.index_1, refined.index_2, names)
         when, sdf = when_of(discovery, arc["related_pin"], [states[state] for state in members])
-        check = {}
-        for point_key, point in refined.checked.items():
-            check[point_key] = {name: max(point[f"{state}:{name}"] for state in members) for name in names}
-        misses = table_misses(Refined(refined.index_1, refined.index_2, {}, refined.added, [], check),
-                              tables, names, bound_pct, bound_ps)
+        misses = table_misses(refined.index_1, refined.index_2, slowest, tables, names, bound_pct, bound_ps)
         written.append({
             "when": when, "sdf_cond": sdf, "tables": tables, "misses": misses,
             "states": [dict(states[state]["before"]) for state in members],

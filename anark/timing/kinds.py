@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from anark.testbench import PS
 from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, ORIGIN_BRACKET, PULSE_WIDTHS, REFERENCE_SLEW, RESOLUTION, Search,
-    along, capture_references, loaded, make_trial, predicted, references, run_searches, settle,
+    SearchError, along, capture_references, loaded, make_trial, predicted, references, run_searches, settle,
 )
 
 # Each clear and preset check is searched at both clock levels
@@ -161,9 +161,18 @@ def settle_levels(pool, constraints, placed, refs):
         for kind, search, order in placed:
             if position < len(order):
                 c, r = search.key[1:3]
-                pairs.append((search, kind.make(c, r, order[position]), refs.get(kind.reference(c, r, order[position])),
+                pairs.append((search, kind.make(c, r, order[position]), looked_up(refs, kind.reference(c, r, order[position])),
                               kind.width(c)))
         settle(pool, constraints, pairs)
+
+
+def looked_up(refs, key):
+    """The reference of a key, None for a trial that keeps its output; a key never resolved fails."""
+    if key is None:
+        return None
+    if key not in refs:
+        raise SearchError(f"no reference was run for {key}")
+    return refs[key]
 
 
 def reference_keys(kinds, points):
@@ -206,7 +215,7 @@ def kind_tables(pool, constraints, kinds, index_1, index_2):
                 order = kind.order(bound.get(kind.name))
                 batch.append((kind, Search(
                     (kind.name, constrained, related), kind.make(constrained, related, order[0]), *bracket,
-                    FULL_BRACKET, reference=refs.get(kind.reference(constrained, related, order[0])),
+                    FULL_BRACKET, reference=looked_up(refs, kind.reference(constrained, related, order[0])),
                 ), order))
         run_searches(pool, constraints, [search for _, search, _ in batch])
         settle_levels(pool, constraints, batch, refs)
@@ -285,7 +294,7 @@ def direct_searches(pool, constraints, items, start_width):
             low = max(low, LOW_WIDTH)
         order = kind.order()
         placed.append((kind, Search((kind.name, c, r), kind.make(c, r, order[0]), low, item["table"] + start_width,
-                                    full, reference=refs.get(kind.reference(c, r, order[0]))), order))
+                                    full, reference=looked_up(refs, kind.reference(c, r, order[0]))), order))
     run_searches(pool, constraints, [search for _, search, _ in placed])
     settle_levels(pool, constraints, placed, refs)
     return [search for _, search, _ in placed]
