@@ -285,7 +285,9 @@ rail, gives no figure.
 
 Both ends of the bracket are simulated first. Where both ends agree, the bracket moves past the
 agreeing end, twice as wide each time and at the third move to the end of the full bracket
-(-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the clock-to-output delay).
+(-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the delay that a wide pulse
+launches, the clock-to-output delay for the clock's pulses and the larger of the two clock levels'
+delays to the forced value for a clear or preset pulse).
 The search fails when both ends of the full bracket agree, and when a lower value works and a
 higher one does not. Each step then places its trial as follows.
 
@@ -310,8 +312,8 @@ closes the bracket. The step halves instead where two model steps in a row did n
 bracket, and where the steps left are just enough for halving to reach 0.2 ps. A search stops at
 0.2 ps, and one that is still wider after 12 steps fails.
 
-The first point of a setup or hold table starts from -30 ps to 50 ps, and the first pulse point
-from a quarter of the clock-to-output delay to all of it. Every other point starts from a bracket
+The first point of a two-axis table starts from -30 ps to 50 ps, and the first pulse point from a
+quarter of that delay to all of it. Every other point starts from a bracket
 around the limit that its measured neighbours predict. Inside the grid, the three neighbours give
 a parallelogram, corrected by the twist of the neighbouring cells, scaled to this cell's step in
 the square root of the slew. Along an edge, the limits before it are extended straight in the
@@ -323,7 +325,9 @@ pulses, widest at the second step of an edge.
 A hold is searched with the clock loading the other value. The trial in which the output keeps its
 value is run once at that limit, and searched upward only where it fails there. A pulse width is
 searched on the data value that bound at the slew before (D=1 at the first slew), and the other
-value is run once at that limit and searched upward only where it fails there. Both orders give the
+value is run once at that limit and searched upward only where it fails there. A clear or preset
+pulse width and a non-sequential check are searched the same way over the two clock levels,
+starting with the clock low and then at the level that bound at the point before. Both orders give the
 larger of the two limits to within 0.2 ps, as long as each trial's outcome changes once with the
 separation, which is the search's own premise.
 

@@ -57,7 +57,7 @@ library and `reports/kit-comparison.sample.md` for the sample.
 | Constraints and their gate | `anark.timing` | `build/cells/CELL/constraints.PROFILE.json`, `gate.PROFILE.json` |
 | Kit comparison | `anark.arcs` | `build/cells/CELL/findings.PROFILE.txt` |
 | Liberty | `anark.liberty` | `build/lib/PROFILE/cells/CELL.lib` and the merged library |
-| Reports | `anark.reports` | `reports/findings.txt`, `bench.md`, `constraint-gate.md`, `kit-comparison.md`, `survey.md` |
+| Reports | `anark.reports` | `reports/findings.txt`, `bench.md`, `constraint-gate.md` (sample) and `constraint-gate.full.md`, `kit-comparison.md`, `survey.md` |
 
 Each stage is a function in its package's `stage` module, and `anark/cli.py` only reads the
 arguments and calls it. The stages share `anark.testbench` (the bench, input waveforms and the
