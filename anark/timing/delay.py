@@ -69,6 +69,20 @@ def read_point(bench, output, edges, marks, measures):
     return found
 
 
+def state_points(pool, bench, arc, points, sets):
+    """Delay and slew of each point in each side state: one deck a point and state, all in one run."""
+    decks, meta = [], []
+    for slew, load in points:
+        for events in sets:
+            deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF, events)
+            decks.append(deck)
+            meta.append((edges, marks))
+    results = pool.run(decks)
+    found = [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
+    width = len(sets)
+    return [found[start:start + width] for start in range(0, len(found), width)]
+
+
 def measure_arc(pool, bench, arc, index_1, index_2, bound_pct, bound_ps):
     """Delay and slew tables of one arc over the grid, refined, each point the slowest side state."""
     sets = side_sets(arc)
@@ -76,19 +90,8 @@ def measure_arc(pool, bench, arc, index_1, index_2, bound_pct, bound_ps):
         print(f"  {len(sets)} side states, the slowest kept at each point")
 
     def measure(points):
-        decks, meta = [], []
-        for slew, load in points:
-            for events in sets:
-                deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF, events)
-                decks.append(deck)
-                meta.append((edges, marks))
-        results = pool.run(decks)
-        found = [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
-        width = len(sets)
-        return [
-            {name: max(item[name] for item in found[start:start + width]) for name in TABLES}
-            for start in range(0, len(found), width)
-        ]
+        return [{name: max(item[name] for item in found) for name in TABLES}
+                for found in state_points(pool, bench, arc, points, sets)]
 
     refined = refine(measure, index_1, index_2, TABLES, bound_pct, bound_ps)
     print(f"  added {refined.added[0]} slews and {refined.added[1]} loads, {len(refined.misses)} misses left")
@@ -167,19 +170,8 @@ def measure_asynchronous_arc(pool, bench, discovery, arc, index_1, index_2, boun
     print(f"  {len(states)} side states, each measured")
 
     def measure(points):
-        decks, meta = [], []
-        for slew, load in points:
-            for event in states:
-                deck, edges, marks = arc_deck(bench, arc, slew * PS, load * FF, {edge: event})
-                decks.append(deck)
-                meta.append((edges, marks))
-        results = pool.run(decks)
-        found = [read_point(bench, arc["pin"], edges, marks, result.measures) for (edges, marks), result in zip(meta, results)]
-        width = len(states)
-        return [
-            {f"{state}:{name}": found[start + state][name] for state in range(width) for name in names}
-            for start in range(0, len(found), width)
-        ]
+        return [{f"{state}:{name}": values[name] for state, values in enumerate(found) for name in names}
+                for found in state_points(pool, bench, arc, points, [{edge: event} for event in states])]
 
     state_names = [f"{state}:{name}" for state in range(len(states)) for name in names]
     refined = refine(measure, index_1, index_2, state_names, bound_pct, bound_ps)
