@@ -26,8 +26,8 @@ def run_comment(profile):
 def delay_timings(discovery, tables, missing, unused):
     """Timing groups of every discovered arc, each output edge's tables looked up by pins and edge.
 
-    A clear or preset arc split by `when` gives one group a state set, after a group with no
-    `when` that holds the slowest state of all."""
+    A clear or preset arc split by `when` gives one group a state set, after the group of all its
+    states, which holds the slowest state of all under the `when` of every state."""
     measured = {arc_key(arc): arc for arc in tables["arcs"]}
     asked = set()
     timings = {}
