@@ -1,7 +1,9 @@
 """Timing arcs from discovered events"""
 
 from collections import defaultdict
+from itertools import product
 
+from anark.discover.explore import minimise
 from anark.errors import AnarkError
 
 
@@ -150,8 +152,6 @@ def when_of(discovery, related_pin, events):
 
     The expression ranges over every input but the related pin, so it also names the levels of
     other pins that the arc needs (SETN high for RESETN to move QN)."""
-    from anark.discover.explore import minimise
-
     names = [pin for pin in discovery["inputs"] if pin != related_pin]
     states = {}
     for event in events:
@@ -162,7 +162,7 @@ def when_of(discovery, related_pin, events):
                            " under two stored states, which a `when` cannot tell apart")
     if not states:
         raise ArcError(f"{discovery['cell']}: no side vector for a `when` of {related_pin}")
-    table = {bits: int(bits in states) for bits in _vectors(len(names))}
+    table = {bits: int(bits in states) for bits in product((0, 1), repeat=len(names))}
     text = minimise(names, table)
     if text in ("0", "1"):
         return None, None
@@ -174,7 +174,3 @@ def when_of(discovery, related_pin, events):
     )
     return when, sdf
 
-
-def _vectors(width):
-    from itertools import product
-    return list(product((0, 1), repeat=width))

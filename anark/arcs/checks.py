@@ -1,8 +1,6 @@
 """Timing checks that a cell's storage asks for"""
 
-from anark.arcs import ArcError
-
-ASYNCHRONOUS_ROLES = ("clear", "preset")
+from anark.arcs import ASYNCHRONOUS_ROLES, ArcError
 BOTH = ("rise_constraint", "fall_constraint")
 
 

@@ -6,8 +6,7 @@ from dataclasses import dataclass, field
 import numpy
 
 from anark.errors import AnarkError
-from anark.arcs import ArcError
-from anark.arcs.checks import ASYNCHRONOUS_ROLES
+from anark.arcs import ASYNCHRONOUS_ROLES, ArcError
 from anark.testbench import PS, Placed, node
 
 REACH_HOLD = 100 * PS
@@ -272,16 +271,17 @@ class Constraints:
                  f" at {width / PS:.4g} ps")
         return self._deck(title, reach, placed, SETTLE, "change", 0.0, expected)
 
-    def both_released(self, pin, related, check, constrained_slew, related_slew, separation, clock_level):
-        """Clear and preset asserted together, then released: pin before related (setup) or after (hold).
+    def release_order(self, pin, related, check, clock_level):
+        """The start of a trial that releases clear and preset together, and what it must give.
 
-        What the output must do is read from discovery: the move, or none, of releasing the first
-        pin alone while the other is still asserted. A move is measured from the first pin's edge."""
+        Gives the vector with both asserted, its stored value, the pin released first (pin for a
+        setup, related for a hold), the output's expected move and the kind of trial. What the output
+        must do is read from discovery: the move, or none, of releasing the first pin alone while the
+        other is still asserted."""
         data = self.data[0]
         both = self.vector(**{self.clock: clock_level, data: 0, pin: self.asserted[pin],
                               related: self.asserted[related]})
         state = self.stored(both)
-        reach = self.reach(both, state)
         first, second = (pin, related) if check == "setup" else (related, pin)
         expected = self.response(first, both, state)
         between = dict(both, **{first: 1 - self.asserted[first]})
@@ -289,6 +289,14 @@ class Constraints:
             raise ArcError(f"{self.discovery['cell']}: releasing {second} after {first} moves the output again,"
                            " so no outcome of the order can be judged")
         kind = "keep" if all(value == "still" for value in expected.values()) else "change"
+        return both, state, first, expected, kind
+
+    def both_released(self, pin, related, check, constrained_slew, related_slew, separation, clock_level):
+        """Clear and preset asserted together, then released: pin before related (setup) or after (hold).
+
+        A move of the output is measured from the first pin's edge."""
+        both, state, first, expected, kind = self.release_order(pin, related, check, clock_level)
+        reach = self.reach(both, state)
         offset = -separation if check == "setup" else separation
         placed = [
             Placed(related, 1 - self.asserted[related], 0.0, related_slew, "related"),

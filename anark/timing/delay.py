@@ -6,7 +6,6 @@ from anark.timing.interp import interpolate
 from anark.timing.refine import key, refine, tables_from
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-ASYNCHRONOUS_TYPES = ("clear", "preset")
 
 
 def arc_deck(bench, arc, slew, load, events=None):
@@ -38,7 +37,7 @@ def arc_deck(bench, arc, slew, load, events=None):
 
 def output_edges(arc):
     """The output edges that an arc drives: both for a clock or data arc, one for a clear or preset arc."""
-    if arc["timing_type"] in ASYNCHRONOUS_TYPES:
+    if arc["timing_type"] in ("clear", "preset"):
         return sorted(arc["events"])
     return ("fall", "rise")
 

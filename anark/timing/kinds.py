@@ -106,8 +106,7 @@ def non_seq_kinds(constraints):
                 first = pin if check == "setup" else related
 
                 def key(c, r, level, pin=pin, related=related, check=check, first=first):
-                    trial = constraints.both_released(pin, related, check, c, r, LONG_SEPARATION, level)
-                    if trial.kind == "keep":
+                    if constraints.release_order(pin, related, check, level)[4] == "keep":
                         return None
                     # the other pin's release lies 500 ps away, so only the first pin's slew matters
                     c, r = (c, REFERENCE_SLEW) if first == pin else (REFERENCE_SLEW, r)

@@ -1,6 +1,6 @@
 """Timing, constraint and gate stages"""
 
-from anark.arcs import ArcError, arc_differences, derive
+from anark.arcs import ArcError, arc_differences, asynchronous, derive
 from anark.files import load_json, save_json
 from anark.formats import kit_index
 from anark.spice.meter import Meter, cell_pool
@@ -17,7 +17,6 @@ from anark.timing.kinds import (
 
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
-ASYNCHRONOUS = ("clear", "preset")
 CAPACITANCE_LOAD = 1.44 * FF
 
 # Constraint slews of the sample profile in ps. The midpoint 200 ps of the last interval is
@@ -52,7 +51,7 @@ def run_timing(kit, build, cell):
         meter = Meter(pool)
         measured = []
         for arc in arcs:
-            if discovery["pins"][arc["related_pin"]]["role"] in ASYNCHRONOUS:
+            if asynchronous(discovery, arc["related_pin"]):
                 (edge,) = arc["events"]
                 index_1, index_2 = kit_index(library, cell, arc["pin"], arc["related_pin"], f"cell_{edge}")
                 print(f"{cell}: {arc['related_pin']} to {arc['pin']} ({arc['timing_type']}) on"
@@ -115,16 +114,11 @@ def asynchronous_tables(pool, meter, profile, constraints, library, cell):
             count += used
         trials[name] = count
         meter.close(name)
-    pins = sorted(constraints.asserted)
-    if profile == "sample":
-        index = SAMPLE_GRID
-    else:
-        found = {tuple(kit_index(library, cell, pin, pin, f"{'fall' if constraints.asserted[pin] == 0 else 'rise'}"
-                                 "_constraint", timing_type="min_pulse_width")[0]) for pin in pins}
-        if len(found) != 1:
-            raise ArcError(f"{cell}: the kit's pulse widths of {', '.join(pins)} have different indices")
-        index = list(found.pop())
-    found, trials["asynchronous_pulse"] = pulse_tables(pool, constraints, pulse_kinds(constraints), index)
+    kinds = pulse_kinds(constraints)
+    found = {tuple(kind_index(profile, library, cell, kind)[0]) for kind in kinds}
+    if len(found) != 1:
+        raise ArcError(f"{cell}: the pulse widths of {', '.join(kind.pin for kind in kinds)} have different indices")
+    found, trials["asynchronous_pulse"] = pulse_tables(pool, constraints, kinds, list(found.pop()))
     meter.close("asynchronous_pulse")
     return entries + found, trials
 
