@@ -102,7 +102,7 @@ bench: sample
 	    --landed-lib build/landed/$(LANDED)/$(LIBRARY).lib --log build.log --run "$(RUN)"
 
 # constraint points of cells outside the sample, re-measured from the committed full library
-FIXED := DFFASRHQNx1_ASAP7_75t_R
+FIXED := DFFASRHQNx1_ASAP7_75t_R ICGx2_ASAP7_75t_R SDFHx1_ASAP7_75t_R
 
 fixed: $(foreach cell,$(FIXED),build/cells/$(cell)/discovery.json)
 	@for cell in $(FIXED); do $(ANARK) fixed $$cell --library lib/$(LIBRARY).lib || exit 1; done

@@ -28,7 +28,12 @@ preset arcs split by ``when``, recovery, removal, pulse widths of RESETN and SET
 them, fixed gate points in CI) with the team's plan, and broke the plan with 139 ngspice decks of
 its own on DFFASRHQNx1's simulated netlist and by reading OpenSTA's source and the Liberty
 documentation. Those findings are H1 to H10, and their figures come from those decks, at 0.7 V,
-25 C and 1.44 fF on QN. The table keeps each finding with its fix and the test or run that covers it. Where the part is not
+25 C and 1.44 fF on QN. An eighth reviewer received the work item of the latch, clock gate and
+scan flip-flop constraints with the team's plan (checks against the closing edge, side states
+that sensitise each pin, the gated pulse's criterion, ``when`` groups), and broke the plan with
+71 ngspice decks of its own on the built netlists of DHLx1, ICGx2 and SDFHx1, at 0.7 V and 25 C,
+and by reading the code, the discovery records, the kit's Liberty and signoff's help. Those
+findings are I1 to I8, and their figures come from those decks. The table keeps each finding with its fix and the test or run that covers it. Where the part is not
 built yet, the covering test is named as pending, with its row in ``signoff/pending``.
 
 .. list-table::
@@ -54,8 +59,8 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - Constraints judged by intended outcome: arrival for a change, final value and a 10% glitch
        bound for a hold. A hold is the larger of the limits from both stored values, one where
        the output keeps its value and one where it takes the loaded value and must then stay.
-     - ``tests/test_constraint.py`` (limits just past 10%), ``tests/test_constraint_points.py``; the
-       latch's criterion is pending (``build:constraints``)
+     - ``tests/test_constraint.py`` (limits just past 10%), ``tests/test_constraint_points.py``;
+       the latch's and the clock gate's criteria in ``tests/test_storage_points.py``
    * - R3
      - A bracket that passes or fails at both ends returns its end with no error.
      - high
@@ -125,7 +130,8 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - Arrival is measured from the edge that launches the arc, D for a transparent latch and the
        active clock edge for flip-flop setup and recovery, and the reference uses the same edge.
      - ``anark.timing.constraint`` measures flip-flop setup and pulse width from the active clock
-       edge, ``tests/test_constraint.py``; the latch is pending (``build:constraints``)
+       edge, ``tests/test_constraint.py``; the latch's setup from D,
+       ``tests/test_storage_points.py::test_latch_setup_against_separate_decks``
    * - C2
      - A wider bound, up to twice the listed one, lets a cell that misses ship.
      - high
@@ -135,8 +141,8 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
    * - C3
      - No run in CI gates recovery, removal, scan or clock-gate constraints.
      - high
-     - Anark's constraint gate is to run on fixed points of DFFASRHQNx1, SDFHx1 and ICGx2 in CI.
-     - pending (``build:constraints``, and the rows of those cells)
+     - Anark's constraint gate runs on fixed points of DFFASRHQNx1, SDFHx1 and ICGx2 in CI.
+     - ``make fixed`` (``FIXED_POINTS`` in ``anark/timing/fixed.py``)
    * - C4
      - One run in one state confirms a false rejection, such as D to Q of a latch held closed.
      - high
@@ -520,3 +526,68 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - low
      - The guide states the criterion; the closing note gives the figures.
      - the guide's section on constraints
+   * - I1
+     - SDFHx1's SE rising with D=1 and SI=0 started from IQ equal to SE's old level (0) would
+       judge a capture as a glitch and give about 12 ps, where the capture of SI needs 31.25 to
+       31.88 ps at 20 ps slews; at 20 ps the cell still stores D.
+     - high
+     - Every trial starts from the value that the capture edge would store before the pin's edge
+       (``Constraints.held``), reads its expected move at that value, and keys its reference by
+       pin, level, clock slew and side state; a setup whose edge moves no output fails.
+     - ``tests/test_storage_kinds.py::test_scan_enable_is_judged_from_the_clock``,
+       ``tests/test_storage_points.py``
+   * - I2
+     - The gate and the CI points use the trial maker of the tables, so they would agree with a
+       wrong criterion, and the kit's rise and fall tables of ICGx2's ENA lie 1.71 to 2.95 ps
+       apart at small slews, too close for the 3 ps bound to see a swapped edge.
+     - medium
+     - Each kind of trial is compared with a hand-written deck at 20 ps slews, where rise and
+       fall differ by about 10 ps, SE of SDFHx1 in the state of I1 included. The CI points cover
+       each written group of ICGx2 and SDFHx1.
+     - ``tests/test_storage_points.py``; ``make fixed``
+   * - I3
+     - ICGx2's discovery holds the clock events only with IQ equal to ENA|SE, so reading both
+       levels of ENA at one fixed IQ finds no event, and the pin would have no side state.
+     - medium
+     - Where the storage is open before the capture edge, each level is read at the value it
+       stores, and a pin that decides the stored value in no state fails.
+     - ``tests/test_storage_kinds.py::test_side_states_of_each_pin``
+   * - I4
+     - A group of all side states of SE's setup would carry about 31.6 ps, where the state D=0,
+       SI=1 still works at 20 ps, so a judge that runs the group in that state would find it not
+       disturbed 30% short.
+     - medium
+     - A split check has no group of all its states; the split groups carry their own ``when``,
+       and STA applies each conditional check that a case analysis leaves.
+     - ``tests/test_storage_kinds.py::test_states_split_just_past_half_the_bound``; signoff on
+       the full library
+   * - I5
+     - Setup and hold of one edge judge the same data edge with opposite demands, and nothing
+       checks that their sum is not negative.
+     - low
+     - The constraint stage fails where the setup and hold of one edge in one side state add to
+       less than -0.4 ps.
+     - ``tests/test_storage_kinds.py::test_setup_and_hold_just_past_the_window``
+   * - I6
+     - A trial where the gate must block the pulse gives a whole pulse or none, so its search has
+       no figure to steer by and halves.
+     - low
+     - Not changed. Blocked trials are searched from the predicted bracket as every kind is, and
+       the constraint stage records their decks and core-seconds with the other setup and hold
+       tables.
+     - the ``trials`` and ``kinds`` records of ``constraints.full.json``
+   * - I7
+     - The passed pulse is held above 90% only until CLK starts to fall, so a pulse that
+       collapses between that moment and GCLK's own fall is not seen. No such collapse showed in
+       the reviewer's runs, where the pushout set each hold limit.
+     - low
+     - Not changed. Past the start of CLK's fall, GCLK follows the clock, so the window stops
+       where the clock's own edge begins.
+     - ``tests/test_storage_kinds.py::test_pulse_droop_after_the_clock_falls_is_not_counted``
+   * - I8
+     - The plan leaves out the closing steps: the pending rows, ``dont_use`` and the closing
+       figures.
+     - low
+     - The rows go and the cells lose ``dont_use`` once signoff passes on the full library;
+       the closing note gives the figures.
+     - ``signoff/pending``; ``make signoff-full``

@@ -265,10 +265,12 @@ second stored value, so each written limit is the larger of the two levels. The 
 limits by up to about 20 ps (the non-sequential window at 20 ps slews in the design review of this
 work, finding H7), and D by about 1 ps.
 
-Two pairs of tables must agree, and the constraint stage fails where they do not. A non_seq_setup
+Three pairs of tables must agree, and the constraint stage fails where they do not. A non_seq_setup
 of P against R and a non_seq_hold of R against P judge one trial with the axes swapped, so at each
 pair of slews their limits agree within 0.5 ps, the resolution of two searches. Recovery and
-removal of one pin cannot both work at one release time, so their sum is never negative.
+removal of one pin cannot both work at one release time, so their sum is never negative. The
+setup and hold of one edge in one side state cannot both work at one data time either, so their
+sum is never below -0.4 ps.
 
 The arrival of a trial that changes the output is compared with the clock-to-output arrival of
 the same capture (the same loaded value and clock slew) with the data settled 500 ps before the
@@ -331,6 +333,83 @@ starting with the clock low and then at the level that bound at the point before
 larger of the two limits to within 0.2 ps, as long as each trial's outcome changes once with the
 separation, which is the search's own premise.
 
+Latches, clock gates and scan flip-flops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A latch or clock gate captures on its closing edge, so its setup and hold are written against
+that edge: ``setup_falling`` and ``hold_falling`` for DHLx1, which is open while CLK is high, and
+``setup_rising`` and ``hold_rising`` for ICGx2, whose latch is open while CLK is low. Every trial
+starts at the clock level before the capture edge, with the storage open, so the stored value is
+the data. A latch or gate hold therefore has one trial, not the two stored values of a
+flip-flop's hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Trial
+     - The cell works when
+   * - setup of a latch
+     - D moves while the latch is open, separation before the closing edge
+     - Q reaches the new value, no more than 10% later after D's edge than with D 500 ps ahead,
+       which is the D to Q delay while open at the point's D slew
+   * - hold of a latch
+     - D moves after the closing edge
+     - Q keeps the stored value, any glitch within 10% of the swing
+   * - setup and hold of a clock gate, where the edge enables the gate (ENA rising before CLK,
+       ENA falling after it)
+     - one CLK pulse, high for 200 ps beyond its ramp
+     - GCLK crosses 50% no more than 10% later after CLK's rise than with ENA 500 ps away, and
+       stays above 90% of the supply from its own 90% crossing until CLK starts to fall
+   * - setup and hold of a clock gate, where the edge disables the gate
+     - the same pulse
+     - GCLK stays within 10% of its low rail for the whole trial
+   * - min_pulse_width of a latch
+     - CLK opens the latch for the pulse's width, with D at the other value than stored
+     - Q reaches D, no more than 10% later after the opening edge than with a 500 ps pulse
+   * - min_pulse_width of a clock gate, low pulse
+     - CLK low opens the latch for the width, with ENA at the other value than stored
+     - GCLK rises at the trailing edge in time (ENA 1), or falls at the leading edge and does not
+       rise again (ENA 0)
+   * - min_pulse_width of a clock gate, high pulse
+     - CLK high for the width with the gate enabled
+     - GCLK reaches 90% of the supply, no more than 10% later than with a 500 ps pulse
+
+The droop of a passed GCLK pulse is counted from its peak and gives the trial's figure with the
+pushout, so that the search can steer where ENA cuts the pulse short. A trial that blocks the
+pulse gives either a whole pulse or none, so its figure is the glitch and its search mostly
+halves.
+
+Each constrained pin is measured in the side states that let it decide the stored value: where the
+capture edge moves the output differently for its two levels, or where its own edge moves the
+output while the storage is open. The state is the level of every other constrained pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - Side states
+   * - SDFHx1 D
+     - SE=0 with SI=0 and with SI=1
+   * - SDFHx1 SI
+     - SE=1 with D=0 and with D=1
+   * - SDFHx1 SE
+     - D=1 with SI=0, and D=0 with SI=1
+   * - ICGx2 ENA and SE
+     - the other pin at 0
+   * - DHLx1 D
+     - the one state
+
+A flip-flop's trial starts storing the value that the clock edge would load before the pin's edge,
+so SE rising with D=1 and SI=0 starts at IQ=1 and must bring QN up. Each state is searched as a
+table of its own. The states of a pin and check are then grouped from the largest down, and a
+state joins a group only where it lies within 1.5 ps, half the gate's bound, of every member at
+every grid point. Each group is written as one timing group holding its largest member, under a
+``when`` and ``sdf_cond`` minimised over the other constrained pins, such as ``!SE`` for D where
+both SI states agree. Unlike a split delay arc, a split check has no group of all its states,
+because STA applies every conditional check that a case analysis leaves, and such a group would
+claim the slowest state's limit in the faster ones.
+
 Each trial starts from a state set by the discovered path and stops 300 ps after
 its last input edge. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
 uses 5, 20, 80, 200 and 320 ps on both axes. The point at 200 ps is the midpoint of the last
@@ -341,14 +420,18 @@ The constraint gate interpolates each setup, hold, recovery, removal and non-seq
 the slew pairs (12, 30), (60, 120), (140, 260) and (250, 250) ps, and each pulse width table of a
 clear or preset pin at 12, 60, 140 and 250 ps, and searches each of them directly by the same
 criterion and at the same clock levels, from a 10 ps bracket around the table's value that widens
-as above where its ends agree. A difference over 3 ps fails the gate, which leaves the cell out of
-the library and fails ``make``. The clock's pulse width is not gated.
+as above where its ends agree. A check written in groups of side states is judged group by group,
+each point searched in every state of its group and the largest limit kept. A difference over 3 ps
+fails the gate, which leaves the cell out of the library and fails ``make``. The clock's pulse
+width is not gated.
 
-DFFASRHQNx1 is not a sample cell, so ``make check`` runs ``make fixed``: ``anark fixed CELL
---library lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib`` reads twelve points of the committed full library,
-one of each check of each pin at the gate's own slew pairs (the list is ``FIXED_POINTS`` in
+DFFASRHQNx1, ICGx2 and SDFHx1 are not sample cells, so ``make check`` runs ``make fixed``:
+``anark fixed CELL --library lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib`` reads fixed points of the
+committed full library at the gate's own slew pairs (the list is ``FIXED_POINTS`` in
 ``anark/timing/fixed.py``), searches each directly as the gate does, and exits 1 when one lies
-more than 3 ps from its table.
+more than 3 ps from its table. DFFASRHQNx1 has one point of each check of each pin, and ICGx2 and
+SDFHx1 one point of each written group and constraint edge. A point of a check written in groups
+names its group's ``when``, and its search covers that group's side states.
 
 Liberty
 -------
@@ -370,7 +453,8 @@ delay arcs and the checks that its storage asks for, and looks up each one's tab
    * - setup and hold
      - every input but the clock and the asynchronous pins, against the capture edge (a latch's
        closing edge)
-     - pin, related pin, timing_type and constraint edge
+     - pin, related pin, timing_type and constraint edge; a pin measured in several side states
+       gives one timing group for each group of states, with its ``when``
    * - recovery, removal and min_pulse_width of an asynchronous pin
      - every clear and preset pin, on its releasing edge and its active pulse
      - the same
@@ -378,7 +462,7 @@ delay arcs and the checks that its storage asks for, and looks up each one's tab
      - each pair of clear and preset pins
      - the same
    * - min_pulse_width of the clock
-     - a latch's transparent pulse, both pulses otherwise
+     - a latch's open pulse, both pulses of a flip-flop and of a clock gate
      - the same
 
 A derived arc or check with no table is written as missing. The cell then carries

@@ -110,7 +110,7 @@ def opened(tmp_path):
 
 def product_search(pool, constraints, name, constrained, related, guess, width):
     """One point searched and settled by the product, from a bracket of guess plus or minus width."""
-    kind = all_kinds(constraints)[name]
+    kind = all_kinds(constraints)[name + ((),)]
     item = {"kind": kind, "constrained": constrained, "related": related, "table": guess}
     (search,) = direct_searches(pool, constraints, [item], width)
     return search

@@ -270,12 +270,13 @@ def test_constraint_support():
     from anark.timing.constraint import unsupported
 
     assert unsupported(roles("ff", CLK="clock", D="data")) is None
-    assert "latch" in unsupported(roles("latch", CLK="clock", D="data"))
-    assert "clock_gate" in unsupported(roles("clock_gate", CLK="clock", ENA="clock_gate_enable"))
-    reason = unsupported(roles("ff", CLK="clock", D="data", SE="scan_enable", SI="scan_in"))
-    assert "SE" in reason and "SI" in reason
+    assert unsupported(roles("latch", CLK="clock", D="data")) is None
+    assert unsupported(roles("clock_gate", CLK="clock", ENA="clock_gate_enable", SE="clock_gate_test")) is None
+    assert unsupported(roles("ff", CLK="clock", D="data", SE="scan_enable", SI="scan_in")) is None
     assert unsupported(roles("ff", CLK="clock", D="data", RESETN="clear", SETN="preset")) is None
-    assert "more than one" in unsupported(roles("ff", CLK="clock", D="data", E="data"))
+    assert "nokit_group" in unsupported(roles("nokit_group", CLK="clock", D="data"))
+    assert "latch" in unsupported(roles("latch", CLK="clock", D="data", RN="clear"))
+    assert "Z" in unsupported(roles("ff", CLK="clock", D="data", Z="bus_hold"))
 
 
 def test_ends_in_the_wrong_order_fail():

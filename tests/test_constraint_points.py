@@ -165,7 +165,7 @@ def test_shared_reference_against_its_own_decks(tmp_path):
     kit, netlist, discovery, bench = kit_bench(tmp_path, CELL)
     constraints = Constraints(bench, discovery, 1.44 * FF)
     with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
-        shared = capture_references(pool, constraints, [("D", 1, SLEW)])[("D", 1, SLEW)]
+        shared = capture_references(pool, constraints, [("D", 1, SLEW, ())])[("D", 1, SLEW, ())]
         own = references(pool, constraints, [
             lambda: constraints.setup("D", "rise", 320 * PS, SLEW, LONG_SEPARATION),
             lambda: constraints.pulse(1, SLEW, RAMP + LONG_SEPARATION, "D", 1),

@@ -1,6 +1,7 @@
 """Clear and preset tables: their consistency, gate items, state groups and `when`"""
 
 import copy
+from types import SimpleNamespace
 
 import pytest
 
@@ -88,7 +89,7 @@ def test_pulse_table_is_read_off_its_grid_in_the_last_interval():
     print("kinds: a one-axis pulse table interpolated at 250 ps, inside its last interval")
     pulse = {"pin": "RESETN", "related_pin": "RESETN", "timing_type": "min_pulse_width",
              "tables": {"fall_constraint": {"index_1": [5.0, 80.0, 320.0], "values": [20.0, 30.0, 90.0]}}}
-    kinds = {("RESETN", "RESETN", "min_pulse_width", "fall_constraint"):
+    kinds = {("RESETN", "RESETN", "min_pulse_width", "fall_constraint", ()):
              kind("RESETN", "RESETN", "min_pulse_width", "fall_constraint")}
     items = gate_items([pulse], kinds, ((250.0, 250.0),))
     assert len(items) == 1 and items[0]["related_ps"] is None
@@ -205,11 +206,11 @@ def test_asynchronous_checks_take_their_edges(tmp_path):
 
     # every searched kind is a table that the Liberty writer asks for, and every check but the
     # clock's pulse width is searched by a kind
-    kinds = all_kinds(Constraints(bench, discovery, 0.72 * FF))
+    kinds = {name[:4] for name in all_kinds(Constraints(bench, discovery, 0.72 * FF))}
     asked = {(pin, related, timing_type, table) for (pin, related, timing_type), tables in written.items()
              for table in tables}
-    assert set(kinds) <= asked
-    assert asked - set(kinds) == {("CLK", "CLK", "min_pulse_width", "rise_constraint"),
+    assert kinds <= asked
+    assert asked - kinds == {("CLK", "CLK", "min_pulse_width", "rise_constraint"),
                                   ("CLK", "CLK", "min_pulse_width", "fall_constraint")}
 
 
@@ -260,18 +261,20 @@ def test_fixed_points_read_their_tables_and_fail_on_a_missing_one():
 
     library = parse_liberty(LIBRARY)
     cell = "DFFASRHQNx1_ASAP7_75t_R"
+    constraints = SimpleNamespace(data=["D"], side_states=lambda pin: [()])
     found = fixed_entries(library, cell, [
         ("RESETN", "CLK", "recovery_rising", "rise_constraint", 12.0, 30.0),
         ("RESETN", "RESETN", "min_pulse_width", "fall_constraint", 60.0, None),
-    ])
+    ], constraints)
     (recovery, recovery_point), (pulse, pulse_point) = found
     assert recovery["tables"]["rise_constraint"]["values"] == [[1.0, 2.0], [3.0, 4.0]]
     assert recovery_point == ((12.0, 30.0),)
     assert pulse["tables"]["fall_constraint"] == {"index_1": [5.0, 80.0, 320.0], "values": [20.0, 30.0, 90.0]}
     with pytest.raises(FixedError, match="no removal_rising rise_constraint of RESETN"):
-        fixed_entries(library, cell, [("RESETN", "CLK", "removal_rising", "rise_constraint", 12.0, 30.0)])
+        fixed_entries(library, cell, [("RESETN", "CLK", "removal_rising", "rise_constraint", 12.0, 30.0)], constraints)
     with pytest.raises(FixedError):
-        fixed_entries(library, "nokit_cell", [("RESETN", "CLK", "recovery_rising", "rise_constraint", 12.0, 30.0)])
+        fixed_entries(library, "nokit_cell", [("RESETN", "CLK", "recovery_rising", "rise_constraint", 12.0, 30.0)],
+                      constraints)
 
 
 def test_fixed_points_name_their_cell():

@@ -479,3 +479,48 @@ def test_opensta_sees_clear_and_preset_arcs(tmp_path):
     rising = [record for record in held if record["from"] == "SETN" and record["transition"] == "^ -> ^"]
     assert rising and all(record["disabled"] for record in rising)
     assert any(not record["disabled"] for record in held if record["transition"] == "v -> v")
+
+
+def opensta_checks(tmp_path, library, case=""):
+    """OpenSTA's report of the setup and hold paths that end at each constrained pin of the
+    committed latch, clock gate and scan flip-flop, keyed by (pin, max or min)."""
+    (tmp_path / "top.v").write_text(
+        "module top (clk, d, ena, se, si, q, gclk, qn);\n  input clk, d, ena, se, si;\n  output q, gclk, qn;\n"
+        "  DHLx1_ASAP7_75t_R u1 (.CLK(clk), .D(d), .Q(q));\n"
+        "  ICGx2_ASAP7_75t_R u2 (.ENA(ena), .SE(se), .CLK(clk), .GCLK(gclk));\n"
+        "  SDFHx1_ASAP7_75t_R u3 (.CLK(clk), .SE(se), .D(d), .SI(si), .QN(qn));\nendmodule\n")
+    pins = ("u1/D", "u2/ENA", "u2/SE", "u3/D", "u3/SE", "u3/SI")
+    script = [f"read_liberty {{{library}}}", f"read_verilog {{{tmp_path / 'top.v'}}}", "link_design top",
+              "create_clock -name clk -period 1000 [get_ports clk]",
+              "set_input_delay 100 -clock clk [get_ports {d ena se si}]", case]
+    for pin in pins:
+        for delay in ("max", "min"):
+            script += [f"puts \"== {pin} {delay}\"", f"report_checks -to [get_pins {pin}] -path_delay {delay}"]
+    (tmp_path / "checks.tcl").write_text("\n".join(script) + "\n")
+    import subprocess
+    result = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "checks.tcl")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "Warning" not in result.stdout + result.stderr and "Error" not in result.stdout + result.stderr
+    reports, current = {}, None
+    for line in result.stdout.splitlines():
+        head = re.match(r"^== (\S+) (max|min)$", line)
+        if head:
+            current = reports.setdefault((head.group(1), head.group(2)), [])
+        elif current is not None:
+            current.append(line)
+    return {key: "\n".join(lines) for key, lines in reports.items()}
+
+
+def test_opensta_times_latch_gate_and_scan_pins(tmp_path):
+    print("liberty: OpenSTA finds a setup and a hold check at D of DHLx1, ENA and SE of ICGx2 and D, SE and SI"
+          " of SDFHx1 in the committed library, and a case analysis of SE high takes ENA's check away")
+    reports = opensta_checks(tmp_path, COMMITTED)
+    for pin in ("u1/D", "u2/ENA", "u2/SE", "u3/D", "u3/SE", "u3/SI"):
+        assert "library setup time" in reports[(pin, "max")], pin
+        assert "library hold time" in reports[(pin, "min")], pin
+    assert "clock gating-check end-point" in reports[("u2/ENA", "max")]
+
+    held = opensta_checks(tmp_path, COMMITTED, "set_case_analysis 1 [get_ports se]")
+    assert "No paths found" in held[("u2/ENA", "max")] and "No paths found" in held[("u2/ENA", "min")]
+    assert "library setup time" in held[("u3/SI", "max")]

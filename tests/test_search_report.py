@@ -100,22 +100,16 @@ def test_step_times_and_a_missing_log_section(tmp_path):
 
 
 def test_projection_by_hand():
-    print("report: 600 s of pytest on two cores, 10 points at 6 decks and 1 core-second a deck")
+    print("report: 600 s of pytest, 90 s of fixed points and the budgets of the parts not built")
     steps = {"test": 600, "survey-r": 60, "sample": 1200, "signoff": 600, "fixed": 90, "stats": 6, "pending": 0}
-    totals = {"setup_hold": [100, 600, 1000], "min_pulse_width": [10, 80, 228]}
-    per_deck = {"setup_hold": [600.0, 600], "min_pulse_width": [80.0, 80]}
-    lines = projection(steps, totals, per_deck, 2)
+    lines = projection(steps, 2)
     table = {line.split(" | ")[0].lstrip("| "): float(line.split(" | ")[1]) for line in lines if line.startswith("| ")
              and not line.startswith("| Step") and not line.startswith("| ---")}
-    # the latch: 100 points at 6 decks and 5 at 8 decks, one core-second a deck, on two cores
-    assert table["DHLx1's constraints in the sample"] == pytest.approx((600 + 40) / 2 / 60, abs=0.05)
     assert table["venv, install and pytest"] == pytest.approx(10.0)
-    assert table["fixed constraint points of DFFASRHQNx1 from the committed library"] == pytest.approx(1.5)
-    # 20 points of two more cells at 6 decks and 1 core-second a deck, on two cores
-    assert table["fixed constraint points of two more cells outside the sample"] == pytest.approx(1.0)
-    assert table["total"] == pytest.approx(sum(value for name, value in table.items() if name != "total"), abs=0.2)
+    assert table["fixed constraint points of DFFASRHQNx1, ICGx2 and SDFHx1 from the committed library"] == pytest.approx(1.5)
+    assert table["total"] == pytest.approx((600 + 60 + 1200 + 600 + 90 + 6) / 60 + 9 + 4 + 2, abs=0.2)
     with pytest.raises(SearchReportError):
-        projection({"test": 1}, totals, per_deck, 2)
+        projection({"test": 1}, 2)
     without_pending = {step: seconds for step, seconds in steps.items() if step != "pending"}
     with pytest.raises(SearchReportError, match="pending"):
-        projection(without_pending, totals, per_deck, 2)
+        projection(without_pending, 2)

@@ -162,7 +162,11 @@ def when_of(discovery, related_pin, events):
                            " under two stored states, which a `when` cannot tell apart")
     if not states:
         raise ArcError(f"{discovery['cell']}: no side vector for a `when` of {related_pin}")
-    table = {bits: int(bits in states) for bits in product((0, 1), repeat=len(names))}
+    return condition(names, {bits: int(bits in states) for bits in product((0, 1), repeat=len(names))})
+
+
+def condition(names, table):
+    """Liberty `when` and `sdf_cond` of a truth table over names, (None, None) where it is constant."""
     text = minimise(names, table)
     if text in ("0", "1"):
         return None, None

@@ -61,22 +61,29 @@ def delay_timings(discovery, tables, missing, unused):
 
 
 def check_timings(discovery, entries, missing, unused):
-    """Timing groups of every discovered check, each table looked up by pins, timing_type and edge."""
-    measured = {(entry["pin"], entry["related_pin"], entry["timing_type"]): entry for entry in entries}
+    """Timing groups of every discovered check, each table looked up by pins, timing_type and edge.
+
+    A check measured in several side states gives one group for each set of states that agree,
+    each under its own `when`."""
+    measured = {}
+    for entry in entries:
+        measured.setdefault((entry["pin"], entry["related_pin"], entry["timing_type"]), []).append(entry)
     asked = set()
     timings = {}
     for check in checks(discovery):
         key = (check["pin"], check["related_pin"], check["timing_type"])
         asked.add(key)
-        source = measured.get(key, {"tables": {}})
-        found = {name: source["tables"][name] for name in check["tables"] if name in source["tables"]}
-        absent = [name for name in check["tables"] if name not in found]
-        if absent:
-            missing.append(describe_check(check, absent))
-        if found:
-            timings.setdefault(check["pin"], []).append({
-                "related_pin": check["related_pin"], "timing_type": check["timing_type"], "tables": found,
-            })
+        for source in measured.get(key, [{"tables": {}}]):
+            found = {name: source["tables"][name] for name in check["tables"] if name in source["tables"]}
+            absent = [name for name in check["tables"] if name not in found]
+            if absent:
+                missing.append(describe_check(check, absent))
+            if found:
+                timing = {"related_pin": check["related_pin"], "timing_type": check["timing_type"], "tables": found}
+                if source.get("when"):
+                    timing["when"] = source["when"]
+                    timing["sdf_cond"] = source["sdf_cond"]
+                timings.setdefault(check["pin"], []).append(timing)
     unused += [f"{timing_type} of {pin} against {related}" for pin, related, timing_type in measured
                if (pin, related, timing_type) not in asked]
     return timings

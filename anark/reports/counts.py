@@ -7,7 +7,7 @@ from anark import __version__
 from anark.files import StageFileError, load_json, write_text
 from anark.reports.search import search_sections
 from anark.timing.bench_run import speedup
-from anark.timing.gate import point_text
+from anark.timing.gate import group_text, point_text
 
 STAGE_FILES = ("arcs", "tables", "constraints", "gate")
 
@@ -81,7 +81,8 @@ def gate_report(build, cells, profile, out, run=""):
         f"Written by `anark gate-report` (anark {__version__}) on {stamp()} from the {profile} build"
         " in `build/cells/`. Each setup, hold, recovery, removal and non-sequential table, and each"
         " pulse width table of a clear or preset pin, is interpolated at the fixed off-grid slews of the"
-        " gate and compared with a direct search by the same criterion. The bound is 3 ps."
+        " gate and compared with a direct search by the same criterion, a table written for a group of side"
+        " states (its `when`) in every state of the group. The bound is 3 ps."
         f"{' ' + run if run else ''}",
         "",
         "| Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |",
@@ -93,7 +94,7 @@ def gate_report(build, cells, profile, out, run=""):
             lines.append(f"| {cell} | none | | | | | | nothing to judge: {gate['not_built']} |")
         for item in gate["worst"]:
             lines.append(
-                f"| {cell} | {item['timing_type']} {item['pin']}{against(item)} | {item['table']} |"
+                f"| {cell} | {item['timing_type']} {item['pin']}{against(item)}{group_text(item)} | {item['table']} |"
                 f" {point_text(item)} | {item['table_ps']:.2f} |"
                 f" {item['direct_ps']:.2f} | {item['error_ps']:+.2f} | {'pass' if item['passes'] else 'miss'} |"
             )

@@ -17,15 +17,6 @@ PLANNED = {
     "fifth fault, the stage-length patch rebuilding DFFHQNx2's delay tables and model": 2,
 }
 
-# constraint points that the next issues add: the latch's sample grid, and the fixed points of the
-# two cells outside the sample whose constraints are not built yet (one per pin, check and edge)
-LATCH_POINTS = {"setup_hold": 100, "min_pulse_width": 5}
-FIXED_POINTS = {
-    "ICGx2 (ENA and SE, setup and hold, both edges)": 8,
-    "SDFHx1 (D, SE and SI, setup and hold, both edges)": 12,
-}
-
-
 class SearchReportError(AnarkError):
     pass
 
@@ -161,21 +152,19 @@ def search_sections(build, cells, profile, landed_bench, landed_lib, log, cores)
     for move in moves:
         lines.append(f"| {move['cell']} | {move['table'][2]} | {move['table'][0]} | {move['table'][3]} | {move['move']:.3f} |")
 
-    lines += projection(step_seconds(log), totals, per_deck, cores)
+    lines += projection(step_seconds(log), cores)
     return lines
 
 
-def projection(steps, totals, per_deck, cores):
-    """The CI table of the architecture from this run's step times and search costs, in minutes."""
-    rates = {kind: (seconds / decks if decks else 0.0) for kind, (seconds, decks) in per_deck.items()}
-    per_point = {kind: (decks / count if count else 0.0) for kind, (count, decks, _) in totals.items()}
+def projection(steps, cores):
+    """The CI table of the architecture from this run's step times, in minutes."""
     rows = []
     measured = {
         "venv, install and pytest": ("test",),
         "survey of the kit's R cells": ("survey-r",),
         "characterise the sample afresh": ("sample",),
         "signoff run with its faults, and the kit comparison": ("signoff",),
-        "fixed constraint points of DFFASRHQNx1 from the committed library": ("fixed",),
+        "fixed constraint points of DFFASRHQNx1, ICGx2 and SDFHx1 from the committed library": ("fixed",),
         "stats and the pending list": ("stats", "pending"),
     }
     for name, names in measured.items():
@@ -183,15 +172,6 @@ def projection(steps, totals, per_deck, cores):
         if missing:
             raise SearchReportError(f"the log has no time for step {', '.join(missing)} of '{name}'")
         rows.append((name, sum(steps[step] for step in names) / 60, "measured in this run"))
-    latch = sum(LATCH_POINTS[kind] * per_point[kind] * rates[kind] for kind in SEARCH_KINDS) / cores / 60
-    rows.append(("DHLx1's constraints in the sample", latch,
-                 f"projected: {LATCH_POINTS['setup_hold']} setup and hold points and {LATCH_POINTS['min_pulse_width']}"
-                 " pulse points at this run's decks a point and core-seconds a deck"))
-    fixed = sum(FIXED_POINTS.values())
-    fixed_minutes = fixed * per_point["setup_hold"] * rates["setup_hold"] / cores / 60
-    rows.append(("fixed constraint points of two more cells outside the sample", fixed_minutes,
-                 f"projected: {fixed} points ({'; '.join(f'{name} {count}' for name, count in FIXED_POINTS.items())})"
-                 " at this run's setup and hold cost"))
     for name, minutes in PLANNED.items():
         rows.append((name, minutes, "the architecture's budget, not built yet"))
     total = sum(minutes for _, minutes, _ in rows)

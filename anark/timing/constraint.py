@@ -2,11 +2,13 @@
 
 import math
 from dataclasses import dataclass, field
+from itertools import product
 
 import numpy
 
 from anark.errors import AnarkError
 from anark.arcs import ASYNCHRONOUS_ROLES, ArcError
+from anark.arcs.checks import capture_edge
 from anark.testbench import PS, Placed, node
 
 REACH_HOLD = 100 * PS
@@ -69,6 +71,7 @@ class Trial:
     stop: float
     expected: dict
     outputs: list
+    until: float = None
 
 
 @dataclass
@@ -82,15 +85,27 @@ class Outcome:
 def unsupported(discovery):
     """Why this cell's constraints cannot be measured yet, or None."""
     group = discovery["storage"].get("group")
-    if group != "ff":
+    if group not in GROUPS:
         return f"constraints of a {group} are not built yet"
     roles = {pin: discovery["pins"][pin]["role"] for pin in discovery["inputs"]}
-    others = sorted(pin for pin, role in roles.items() if role not in ("clock", "data") + ASYNCHRONOUS_ROLES)
+    known = ("clock",) + CONSTRAINED_ROLES + ASYNCHRONOUS_ROLES
+    others = sorted(pin for pin, role in roles.items() if role not in known)
     if others:
         return f"constraints of {', '.join(others)} ({', '.join(roles[pin] for pin in others)}) are not built yet"
-    if list(roles.values()).count("data") != 1:
-        return "constraints of more than one data pin are not built yet"
+    if group != "ff" and any(role in ASYNCHRONOUS_ROLES for role in roles.values()):
+        return f"clear and preset of a {group} are not built yet"
     return None
+
+
+GROUPS = ("ff", "latch", "clock_gate")
+CONSTRAINED_ROLES = ("data", "scan_enable", "scan_in", "clock_gate_enable", "clock_gate_test")
+
+# A clock gate's trial holds one clock pulse, high this long beyond its ramp
+GATE_HIGH = 200 * PS
+
+
+def moves(response):
+    return any(value != "still" for value in response.values())
 
 
 class Constraints:
@@ -103,13 +118,20 @@ class Constraints:
         if len(clocks) != 1:
             raise ArcError(f"{discovery['cell']}: constraints need one clock, found {clocks}")
         self.clock = clocks[0]
-        self.data = [pin for pin in discovery["inputs"] if pins[pin]["role"] == "data"]
         storage = discovery["storage"]
-        if storage.get("group") != "ff":
-            raise ArcError(f"{discovery['cell']}: constraints are built for flip-flops only")
-        self.active = storage["edge"]
+        self.group = storage.get("group")
+        if self.group not in GROUPS:
+            raise ArcError(f"{discovery['cell']}: constraints are built for flip-flops, latches and clock gates only")
+
+        # the capture edge, the clock level before it, and the clock level that opens a latch
+        self.active = capture_edge(storage)
         self.idle = 0 if self.active == "rise" else 1
+        self.transparent = None if self.group == "ff" else int(storage["level"] == "high")
         self.outputs = list(discovery["outputs"])
+
+        # constrained pins, the data pin first
+        self.data = [pin for pin in discovery["inputs"] if pins[pin]["role"] in CONSTRAINED_ROLES]
+        self.data.sort(key=lambda pin: pins[pin]["role"] not in ("data", "clock_gate_enable"))
 
         # clear and preset pins: the level that asserts each, and the stored value it forces
         self.asserted, self.forced = {}, {}
@@ -122,6 +144,12 @@ class Constraints:
 
     # state and expectations from discovered events
 
+    def _event(self, pin, vector, state):
+        for event in self.discovery["events"]:
+            if event["pin"] == pin and event["before"] == vector and event["state"]["IQ"] == state:
+                return event
+        return None
+
     def reach(self, vector, state):
         for event in self.discovery["events"]:
             if event["before"] == vector and event["state"]["IQ"] == state:
@@ -129,10 +157,10 @@ class Constraints:
         raise ArcError(f"{self.discovery['cell']}: no discovered path reaches {vector} with IQ={state}")
 
     def response(self, pin, vector, state):
-        for event in self.discovery["events"]:
-            if event["pin"] == pin and event["before"] == vector and event["state"]["IQ"] == state:
-                return dict(event["outputs"])
-        raise ArcError(f"{self.discovery['cell']}: no discovered event toggles {pin} from {vector} with IQ={state}")
+        event = self._event(pin, vector, state)
+        if event is None:
+            raise ArcError(f"{self.discovery['cell']}: no discovered event toggles {pin} from {vector} with IQ={state}")
+        return dict(event["outputs"])
 
     def vector(self, **levels):
         """Input levels: those given, clear and preset released, and every other input low."""
@@ -148,6 +176,80 @@ class Constraints:
             raise ArcError(f"{self.discovery['cell']}: {vector} holds stored values {sorted(values)}, not one")
         return values.pop()
 
+    def held(self, vector):
+        """The value that the capture edge stores from a vector: the only value reached while the
+        storage is transparent, or the one that the clock edge leaves the outputs at."""
+        values = sorted({event["state"]["IQ"] for event in self.discovery["events"] if event["before"] == vector})
+        if len(values) == 1:
+            return values[0]
+        kept = [state for state in values if not moves(self.response(self.clock, vector, state))]
+        if len(kept) != 1:
+            raise ArcError(f"{self.discovery['cell']}: the {self.clock} edge from {vector} keeps the outputs"
+                           f" with stored values {kept}, not one")
+        return kept[0]
+
+    def side_states(self, pin):
+        """The levels of the other constrained pins under which pin decides the stored value.
+
+        A pin decides it where the capture edge moves the outputs differently for its two levels,
+        or where its own edge moves an output while the storage is transparent."""
+        others = [other for other in self.data if other != pin]
+        found = []
+        for bits in product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, bits))
+            vectors = [self.vector(**{self.clock: self.idle, pin: level}, **dict(side)) for level in (0, 1)]
+            if self.transparent is None:
+                captures = [[self._event(self.clock, vector, state) for state in (0, 1)] for vector in vectors]
+                differs = any(low and high and low["outputs"] != high["outputs"] for low, high in zip(*captures))
+            else:
+                differs = len({tuple(sorted(self.response(self.clock, vector, self.held(vector)).items()))
+                               for vector in vectors}) > 1
+            own = [self._event(pin, vector, level) for level, vector in zip((0, 1), vectors)]
+            if differs or self.transparent is not None and any(event and moves(event["outputs"]) for event in own):
+                found.append(side)
+        if not found:
+            raise ArcError(f"{self.discovery['cell']}: {pin} decides the stored value under no levels of {others}")
+        return found
+
+    def plan(self, check, pin, edge, side=(), level=None):
+        """What a setup or hold trial starts from and must give.
+
+        Gives the vector before the pin's edge, the stored value, the outputs' expected moves, the
+        kind of trial (change, keep, or pass for a clock gate's pulse) and whether its arrival is
+        measured from the pin's edge. A flip-flop's hold at level change starts storing the other
+        value, so the clock edge moves the output and the pin's edge must not move it back."""
+        old = 0 if edge == "rise" else 1
+        new = 1 - old
+        start = self.vector(**{self.clock: self.idle, pin: old}, **dict(side))
+        after = dict(start, **{pin: new})
+        stored = self.held(start)
+        from_pin = False
+        if check == "setup" and self.group == "latch":
+            expected, from_pin = self.response(pin, start, stored), True
+        elif check == "setup":
+            expected = self.response(self.clock, after, self.held(after) if self.transparent is not None else stored)
+        else:
+            if level == "change":
+                stored = 1 - stored
+            expected = self.response(self.clock, start, stored)
+        kind = "change" if moves(expected) else "keep"
+        if kind == "change" and self.group == "clock_gate":
+            if set(expected.values()) != {"rise"}:
+                raise ArcError(f"{self.discovery['cell']}: the gated clock {expected} is not a high pulse")
+            expected, kind = {output: "pulse" for output in expected}, "pass"
+        if check == "setup" and kind == "keep" and self.group != "clock_gate":
+            raise ArcError(f"{self.discovery['cell']}: {pin} {edge} before the {self.clock} edge moves no output")
+        return start, stored, expected, kind, from_pin
+
+    def reference_key(self, check, pin, edge, constrained_slew, related_slew, side=(), level=None):
+        """The key of a trial's long-separation reference, None for a trial that keeps its output."""
+        _, _, _, kind, from_pin = self.plan(check, pin, edge, side, level)
+        if kind == "keep":
+            return None
+        if from_pin:
+            return ("call", "setup", (pin, edge, constrained_slew, REFERENCE_SLEW, LONG_SEPARATION, side))
+        return ("capture", pin, loaded(check, edge), related_slew, side)
+
     # decks
 
     def _deck(self, title, reach, placed, stop_after, kind, launch, expected):
@@ -161,6 +263,7 @@ class Constraints:
         placed = [Placed(edge.pin, edge.level, edge.midpoint + shift, edge.slew, edge.mark) for edge in placed]
         stop = max(edge.start + edge.ramp for edge in placed) + stop_after
         start = steps_end
+        closing = [edge.start for edge in placed if edge.mark == "close"]
 
         def measures(edges, end):
             return []
@@ -170,44 +273,58 @@ class Constraints:
             title, stimulus, {pin: self.load for pin in self.outputs}, measures, saves,
             placed=placed, stop=stop, vectors=("time",) + tuple(f"v({node(pin)})" for pin in self.outputs),
         )
-        return Trial(deck, kind, launch + shift, start, stop, expected, self.outputs)
+        return Trial(deck, kind, launch + shift, start, stop, expected, self.outputs, closing[0] if closing else None)
 
-    def setup(self, pin, edge, constrained_slew, related_slew, separation):
-        """Data edge at separation before the active clock edge; the output must take the new value."""
+    def _clock_edges(self, related_slew):
+        """The capture edge at 0, and for a clock gate the clock's return after its high time."""
+        edges = [Placed(self.clock, 1 - self.idle, 0.0, related_slew, "clock")]
+        if self.group == "clock_gate":
+            edges.append(Placed(self.clock, self.idle, GATE_HIGH + related_slew / 0.8, related_slew, "close"))
+        return edges
+
+    def _title(self, words, side):
+        return " ".join([self.discovery["cell"]] + [f"{pin}={level}" for pin, level in side] + words)
+
+    def setup(self, pin, edge, constrained_slew, related_slew, separation, side=()):
+        """Data edge at separation before the capture edge; the output must take the new value.
+
+        A latch's output follows the data while it is open, so its arrival is measured from the
+        data edge. A clock gate's output must pass the clock pulse, or block it where the new
+        value disables the gate."""
+        start, stored, expected, kind, from_pin = self.plan("setup", pin, edge, side)
+        reach = self.reach(start, stored)
+        new = 1 - start[pin]
+        placed = [Placed(pin, new, -separation, constrained_slew, "data")] + self._clock_edges(related_slew)
+        title = self._title(["setup", pin, edge, f"{constrained_slew / PS:g}", f"{related_slew / PS:g}",
+                             f"at {separation / PS:.4g} ps"], side)
+        return self._deck(title, reach, placed, SETTLE, kind, -separation if from_pin else 0.0, expected)
+
+    def hold(self, pin, edge, constrained_slew, related_slew, separation, stored=None, side=(), level=None):
+        """Data edge at separation after the capture edge; the output must hold what the clock loaded.
+
+        A flip-flop's hold is also run storing the other value (level change, or stored unequal to
+        the data before the edge), where the output takes the loaded data and must arrive in time
+        and stay."""
         old = 0 if edge == "rise" else 1
-        new = 1 - old
-        reach = self.reach(self.vector(**{self.clock: self.idle, pin: old}), old)
-        expected = self.response(self.clock, self.vector(**{self.clock: self.idle, pin: new}), old)
-        clock_at = 0.0
-        placed = [
-            Placed(pin, new, clock_at - separation, constrained_slew, "data"),
-            Placed(self.clock, 1 - self.idle, clock_at, related_slew, "clock"),
-        ]
-        title = f"{self.discovery['cell']} setup {pin} {edge} {constrained_slew / PS:g} {related_slew / PS:g} at {separation / PS:.4g} ps"
-        return self._deck(title, reach, placed, SETTLE, "change", clock_at, expected)
+        if level is None and stored is not None:
+            level = "keep" if stored == old else "change"
+        if self.group != "ff":
+            level = None
+        start, stored, expected, kind, _ = self.plan("hold", pin, edge, side, level)
+        reach = self.reach(start, stored)
+        placed = self._clock_edges(related_slew) + [Placed(pin, 1 - old, separation, constrained_slew, "data")]
+        title = self._title(["hold", pin, edge, kind, f"{constrained_slew / PS:g}", f"{related_slew / PS:g}",
+                             f"at {separation / PS:.4g} ps"], side)
+        return self._deck(title, reach, placed, SETTLE, kind, 0.0, expected)
 
-    def hold(self, pin, edge, constrained_slew, related_slew, separation, stored=None):
-        """Data edge at separation after the active clock edge; the output must hold what the clock loaded.
+    def pulse(self, level, slew, width, data, new=1, side=()):
+        """A clock pulse at level for width, which must store the new data.
 
-        With stored equal to the data before the edge the output keeps its value, and with the
-        other value the output takes the loaded data and must arrive in time and stay."""
-        old = 0 if edge == "rise" else 1
-        new = 1 - old
-        stored = old if stored is None else stored
-        reach = self.reach(self.vector(**{self.clock: self.idle, pin: old}), stored)
-        expected = self.response(self.clock, self.vector(**{self.clock: self.idle, pin: old}), stored)
-        kind = "keep" if all(value == "still" for value in expected.values()) else "change"
-        clock_at = 0.0
-        placed = [
-            Placed(self.clock, 1 - self.idle, clock_at, related_slew, "clock"),
-            Placed(pin, new, clock_at + separation, constrained_slew, "data"),
-        ]
-        title = (f"{self.discovery['cell']} hold {pin} {edge} {kind} {constrained_slew / PS:g} {related_slew / PS:g}"
-                 f" at {separation / PS:.4g} ps")
-        return self._deck(title, reach, placed, SETTLE, kind, clock_at, expected)
-
-    def pulse(self, level, slew, width, data, new=1):
-        """A clock pulse at level for width; the active edge within it must load the new data."""
+        In a flip-flop the active edge within the pulse must load it. A latch or clock gate must
+        take it while the pulse holds the storage open, and a clock gate's high pulse must reach
+        the gated clock whole."""
+        if self.group != "ff":
+            return self._open_pulse(level, slew, width, data, new, side)
         old = 1 - new
         before = 1 - level
         vector = self.vector(**{self.clock: before, data: new})
@@ -224,6 +341,60 @@ class Constraints:
         expected = self.response(self.clock, self.vector(**{self.clock: self.idle, data: new}), old)
         title = f"{self.discovery['cell']} pulse {'high' if level else 'low'} {data}={new} {slew / PS:g} at {width / PS:.4g} ps"
         return self._deck(title, reach, placed, SETTLE, "change", launch, expected)
+
+    def pulse_plan(self, level, data, new, side=()):
+        """A latch's or clock gate's pulse: the vectors it starts from, its stored value, the outputs'
+        expected moves, the trial's kind and whether it launches at the trailing edge; None where
+        no output moves."""
+        before = 1 - level
+        start = self.vector(**{self.clock: before, data: new}, **dict(side))
+        if level == self.transparent:
+            stored = 1 - new
+            loading = dict(start, **{data: stored})
+            if moves(self.response(data, loading, stored)):
+                raise ArcError(f"{self.discovery['cell']}: {data} moves an output while {self.clock}={before}")
+            reach = self.reach(loading, stored) + [start]
+            later = new
+        else:
+            stored = self.held(start)
+            reach = self.reach(start, stored)
+            later = stored
+        leading = self.response(self.clock, start, stored)
+        trailing = self.response(self.clock, dict(start, **{self.clock: level}), later)
+        if moves(leading) and moves(trailing):
+            if set(leading.values()) != {"rise"}:
+                raise ArcError(f"{self.discovery['cell']}: the gated clock {leading} is not a high pulse")
+            return reach, {output: "pulse" for output in leading}, "pass", False
+        if moves(trailing):
+            return reach, trailing, "change", True
+        if moves(leading):
+            return reach, leading, "change", False
+        return None
+
+    def pulse_levels(self, level, data, side=()):
+        """The new data values whose pulse at level moves an output."""
+        if self.group == "ff":
+            return (1, 0)
+        return tuple(new for new in (1, 0) if self.pulse_plan(level, data, new, side) is not None)
+
+    def pulse_reference(self, level, slew, data, new, side=()):
+        if self.group == "ff":
+            return ("capture", data, new, slew, side)
+        return ("call", "pulse", (level, slew, LONG_SEPARATION, data, new, side))
+
+    def _open_pulse(self, level, slew, width, data, new, side):
+        planned = self.pulse_plan(level, data, new, side)
+        if planned is None:
+            raise ArcError(f"{self.discovery['cell']}: a {'high' if level else 'low'} pulse of {self.clock}"
+                           f" with {data}={new} moves no output")
+        reach, expected, kind, trailing = planned
+        placed = [
+            Placed(self.clock, level, 0.0, slew, "lead"),
+            Placed(self.clock, 1 - level, width, slew, "trail"),
+        ]
+        title = self._title([f"pulse {'high' if level else 'low'} {data}={new} {slew / PS:g}",
+                             f"at {width / PS:.4g} ps"], side)
+        return self._deck(title, reach, placed, SETTLE, kind, width if trailing else 0.0, expected)
 
     def release(self, pin, check, constrained_slew, related_slew, separation):
         """Recovery or removal: a clear or preset pin released before or after the active clock edge.
@@ -318,7 +489,7 @@ class Constraints:
 
         The figure is the pushout over its 10% bound for an output that changes, and the largest
         excursion over its 10% bound for one that keeps its value, so a trial works at a figure
-        of 1 or less."""
+        of 1 or less. A passed clock pulse also counts its droop below 90% of the supply."""
         vdd = self.bench.corner.vdd
         traces = self.traces(trial, result)
         arrivals = []
@@ -331,7 +502,7 @@ class Constraints:
             if response == "still":
                 rail = vdd if pre > vdd / 2 else 0.0
             else:
-                rail = 0.0 if response == "rise" else vdd
+                rail = 0.0 if response in ("rise", "pulse") else vdd
             if abs(pre - rail) > GLITCH * vdd:
                 raise ArcError(f"{trial.deck.name}: {output} is {pre:.3f} V before the trial, not at its rail")
             if response == "still":
@@ -340,6 +511,16 @@ class Constraints:
                 figures.append(excursion / (GLITCH * vdd))
                 if excursion > GLITCH * vdd and failure is None:
                     failure = f"{output} moved to {low:.3f}..{high:.3f} V"
+                continue
+            if response == "pulse":
+                reason, arrival, droop = self._pulse(output, trace, trial)
+                if reason:
+                    return Outcome(False, reason=reason)
+                if droop is not None:
+                    figures.append(droop / (GLITCH * vdd))
+                    if droop > GLITCH * vdd + 1e-6 and failure is None:
+                        failure = f"{output} fell {droop:.3f} V below the supply before {self.clock} fell"
+                arrivals.append(arrival)
                 continue
             reason, arrival = self._change(output, trace, trial, response, rail)
             if reason:
@@ -355,6 +536,32 @@ class Constraints:
                     failure = f"arrival {arrival / PS:.2f} ps against {reference / PS:.2f} ps"
         figure = max(figures) if figures else None
         return Outcome(failure is None, arrival, failure or "", figure)
+
+    def _pulse(self, output, trace, trial):
+        """Why a clock pulse that must pass did not, or its arrival and its droop below the supply
+        from reaching 90% until the clock begins to fall (None for a pulse with no such span)."""
+        vdd = self.bench.corner.vdd
+        crossed = trace.crossing(self.bench.level(self.bench.thresholds.delay), "rise", trial.start)
+        if crossed is None:
+            return f"{output} never rose", None, None
+        top = trace.crossing((1 - GLITCH) * vdd, "rise", crossed)
+        if top is None:
+            return f"{output} never reached {1 - GLITCH:.0%} of the supply", None, None
+        end = trace.at(trial.stop)
+        if end > GLITCH * vdd:
+            return f"{output} ended at {end:.3f} V", None, None
+        droop = None
+        if trial.until is not None:
+            if top > trial.until:
+                return f"{output} reached {1 - GLITCH:.0%} of the supply only after {self.clock} began to fall", None, None
+            low, _ = trace.span(top, trial.until)
+            if low < (1 - GLITCH) * vdd - 1e-6:
+                return f"{output} fell to {low:.3f} V before {self.clock} began to fall", None, None
+            # the droop is counted from the pulse's peak, so that a whole pulse scores well below its bound
+            inside = (trace.time >= top) & (trace.time <= trial.until)
+            peak = float(trace.time[inside][numpy.argmax(trace.value[inside])]) if inside.any() else top
+            droop = vdd - trace.span(peak, trial.until)[0]
+        return "", crossed - trial.launch, droop
 
     def _change(self, output, trace, trial, response, rail):
         """Why an output that must change did not, or its arrival from the launching edge."""
@@ -607,9 +814,9 @@ def references(pool, constraints, makes):
             outcome = constraints.judge(trial, next(results))
             if not outcome.works:
                 raise SearchError(f"{trial.deck.name}: the long-separation reference does not work ({outcome.reason})")
-            if trial.kind == "change" and outcome.arrival is None:
+            if trial.kind != "keep" and outcome.arrival is None:
                 raise SearchError(f"{trial.deck.name}: the long-separation reference has no arrival")
-            arrivals.append(outcome.arrival if trial.kind == "change" else None)
+            arrivals.append(outcome.arrival if trial.kind != "keep" else None)
         found.append(arrivals if len(arrivals) > 1 else arrivals[0])
     return found
 
@@ -675,13 +882,12 @@ def loaded(check, edge):
     return int(edge == "rise") if check == "setup" else int(edge == "fall")
 
 
-def make_trial(constraints, check, pin, edge, constrained, related, keep=False):
-    """Trials of one point; a hold is searched with the clock loading the other value."""
+def make_trial(constraints, check, pin, edge, constrained, related, level=None, side=()):
+    """Trials of one point; a flip-flop's hold is searched with the clock loading the other value
+    (level change), then settled keeping its value (level keep)."""
     if check == "hold":
-        old = 0 if edge == "rise" else 1
-        stored = old if keep else 1 - old
-        return lambda value: constraints.hold(pin, edge, constrained, related, value, stored)
-    return lambda value: constraints.setup(pin, edge, constrained, related, value)
+        return lambda value: constraints.hold(pin, edge, constrained, related, value, side=side, level=level)
+    return lambda value: constraints.setup(pin, edge, constrained, related, value, side)
 
 
 def settle(pool, constraints, pairs):
@@ -712,11 +918,13 @@ def settle(pool, constraints, pairs):
 
 
 def capture_references(pool, constraints, keys):
-    """The clock-to-output arrival of each capture with the data long settled, keyed by (pin, value, slew).
+    """The clock-to-output arrival of each capture with the data long settled, keyed by
+    (pin, value, slew, side state).
 
     A data edge 500 ps away from the clock edge does not reach the output, so one reference serves
     every data slew, and setup, hold and pulse width trials that load the same value."""
     keys = sorted(set(keys))
-    makes = [lambda pin=pin, value=value, slew=slew: constraints.setup(
-        pin, "rise" if value else "fall", REFERENCE_SLEW, slew, LONG_SEPARATION) for pin, value, slew in keys]
+    makes = [lambda pin=pin, value=value, slew=slew, side=side: constraints.setup(
+        pin, "rise" if value else "fall", REFERENCE_SLEW, slew, LONG_SEPARATION, side)
+        for pin, value, slew, side in keys]
     return dict(zip(keys, references(pool, constraints, makes)))

@@ -2,7 +2,7 @@
 
 from anark.errors import AnarkError
 from anark.timing.interp import interpolate, interpolate1
-from anark.timing.kinds import all_kinds, direct_searches
+from anark.timing.kinds import all_kinds, direct_searches, entry_kind
 from anark.testbench import PS
 
 # inside an interval of both axes, and in the last interval, of the sample and the full grids;
@@ -31,17 +31,19 @@ def gate_items(entries, kinds, points=GATE_POINTS):
     items = []
     for entry in entries:
         for name, table in sorted(entry["tables"].items()):
-            kind = kinds.get((entry["pin"], entry["related_pin"], entry["timing_type"], name))
-            if kind is None:
+            if entry_kind(kinds, entry, name) is None:
                 continue
             one_axis = "index_2" not in table
             for constrained, related in points:
                 where = f"{entry['timing_type']} of {entry['pin']}"
-                items.append({
+                item = {
                     "pin": entry["pin"], "related_pin": entry["related_pin"], "timing_type": entry["timing_type"],
                     "table": name, "constrained_ps": constrained, "related_ps": None if one_axis else related,
                     "table_ps": table_value(table, constrained, related, where),
-                })
+                }
+                if entry.get("states"):
+                    item.update(states=entry["states"], when=entry.get("when"))
+                items.append(item)
     if not items:
         raise GateError("no constraint table to judge")
     return items
@@ -62,7 +64,7 @@ def run_gate(pool, constraints, entries, points=GATE_POINTS):
 def measure_items(pool, constraints, kinds, items):
     """Each gate item searched directly by its kind, and judged against the 3 ps bound."""
     searched = direct_searches(pool, constraints, [{
-        "kind": kinds[(item["pin"], item["related_pin"], item["timing_type"], item["table"])],
+        "kind": entry_kind(kinds, item, item["table"]),
         "constrained": item["constrained_ps"] * PS,
         "related": None if item["related_ps"] is None else item["related_ps"] * PS,
         "table": item["table_ps"] * PS,
@@ -80,10 +82,20 @@ def point_text(item):
     return f"{item['constrained_ps']:g}/{item['related_ps']:g}"
 
 
+def group_text(item):
+    """A table's group: its `when`, or the side states it covers where it has no `when`."""
+    if item.get("when"):
+        return f" when {item['when']}"
+    if item.get("states"):
+        return " in " + " or ".join(",".join(f"{pin}={level}" for pin, level in state.items()) or "every state"
+                                    for state in item["states"])
+    return ""
+
+
 def worst_by_table(items):
     worst = {}
     for item in items:
-        key = (item["pin"], item["related_pin"], item["timing_type"], item["table"])
+        key = (item["pin"], item["related_pin"], item["timing_type"], item["table"], item.get("when") or "")
         if key not in worst or abs(item["error_ps"]) > abs(worst[key]["error_ps"]):
             worst[key] = item
     return [worst[key] for key in sorted(worst)]

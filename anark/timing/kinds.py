@@ -1,8 +1,12 @@
 """Constraint tables of every kind, each searched over its grid from its neighbours"""
 
 from dataclasses import dataclass
+from itertools import product
 
+from anark.arcs import ArcError, condition
+from anark.arcs.checks import checks
 from anark.testbench import PS
+from anark.timing.delay import group_states
 from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, ORIGIN_BRACKET, PULSE_WIDTHS, REFERENCE_SLEW, RESOLUTION, Search,
     SearchError, along, capture_references, loaded, make_trial, predicted, references, run_searches, settle,
@@ -21,7 +25,9 @@ class Kind:
     one point at one level, reference(constrained, related, level) the key of its long-separation
     reference (None for a trial that keeps its output), and width(constrained) the first bracket
     of a settling search above the limit. An adaptive kind searches each point first at the level
-    that bound at the point before it, and settles the other level."""
+    that bound at the point before it, and settles the other level. longest(slew, delay) gives the
+    top of a pulse's full bracket, where it is not 2.5 times the slew plus the delay that a wide
+    pulse launches."""
     pin: str
     related_pin: str
     timing_type: str
@@ -31,16 +37,35 @@ class Kind:
     levels: tuple = (None,)
     width: object = None
     adaptive: bool = False
+    state: tuple = ()
+    joined: bool = False
+    longest: object = None
 
     @property
     def name(self):
-        return (self.pin, self.related_pin, self.timing_type, self.table)
+        state = self.state if self.joined else state_key(self.state)
+        return (self.pin, self.related_pin, self.timing_type, self.table, state)
 
     def order(self, first=None):
         """The levels in the order they are tried: the first searched, the others settled."""
         if not self.adaptive or first is None:
             return self.levels
         return (first,) + tuple(level for level in self.levels if level != first)
+
+
+def state_key(state):
+    """A side state as sorted (pin, level) pairs, from pairs or a dictionary."""
+    return tuple(sorted(dict(state).items()))
+
+
+def entry_of(entries, kind):
+    """The constraint entry of a kind's Liberty group and side state."""
+    entry = entries.setdefault((kind.pin, kind.related_pin, kind.timing_type, state_key(kind.state)), {
+        "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "tables": {},
+    })
+    if kind.state:
+        entry["states"] = [dict(kind.state)]
+    return entry
 
 
 def table_of(edge):
@@ -52,21 +77,24 @@ def settling(c):
 
 
 def setup_hold_kinds(constraints):
-    """Setup and hold of every data pin; a hold is searched loading the other value, then settled
-    with the output keeping its value."""
+    """Setup and hold of every constrained pin in each side state that lets it decide the stored
+    value. A flip-flop's hold is searched loading the other value, then settled with the output
+    keeping its value; a latch or clock gate stores its data while open, so it has the one trial."""
     prefix = "rising" if constraints.active == "rise" else "falling"
+    holds = ("change", "keep") if constraints.group == "ff" else (None,)
     kinds = []
     for pin in constraints.data:
-        for check in ("setup", "hold"):
-            for edge in ("rise", "fall"):
-                kinds.append(Kind(
-                    pin, constraints.clock, f"{check}_{prefix}", table_of(edge),
-                    lambda c, r, level, check=check, pin=pin, edge=edge: make_trial(
-                        constraints, check, pin, edge, c, r, keep=level == "keep"),
-                    lambda c, r, level, check=check, pin=pin, edge=edge: (
-                        None if level == "keep" else ("capture", pin, loaded(check, edge), r)),
-                    ("change", "keep") if check == "hold" else (None,), settling,
-                ))
+        for side in constraints.side_states(pin):
+            for check in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    kinds.append(Kind(
+                        pin, constraints.clock, f"{check}_{prefix}", table_of(edge),
+                        lambda c, r, level, check=check, pin=pin, edge=edge, side=side: make_trial(
+                            constraints, check, pin, edge, c, r, level, side),
+                        lambda c, r, level, check=check, pin=pin, edge=edge, side=side: constraints.reference_key(
+                            check, pin, edge, c, r, side, level),
+                        holds if check == "hold" else (None,), settling, state=side,
+                    ))
     return kinds
 
 
@@ -81,7 +109,7 @@ def release_kinds(constraints):
         kinds.append(Kind(
             pin, constraints.clock, f"recovery_{prefix}", table,
             lambda c, r, level, pin=pin: lambda value: constraints.release(pin, "recovery", c, r, value),
-            lambda c, r, level, loads=loads: ("capture", data, loads, r),
+            lambda c, r, level, loads=loads: ("capture", data, loads, r, ()),
         ))
         kinds.append(Kind(
             pin, constraints.clock, f"removal_{prefix}", table,
@@ -135,14 +163,29 @@ def pulse_kinds(constraints):
 
 
 def clock_pulse_kinds(constraints):
-    """The clock's high and low pulses, each loading either data value (D=1 searched first)."""
+    """The clock's pulses that the cell's checks ask for, each loading every data value that moves
+    an output (the first searched first)."""
     data = constraints.data[0]
-    return [Kind(
-        constraints.clock, constraints.clock, "min_pulse_width", table,
-        lambda c, r, new, level=level: lambda width: constraints.pulse(level, c, width, data, new),
-        lambda c, r, new: ("capture", data, new, c),
-        (1, 0), lambda c: 2 * PS + 0.1 * c, adaptive=True,
-    ) for level, table in ((1, "rise_constraint"), (0, "fall_constraint"))]
+    (check,) = [check for check in checks(constraints.discovery)
+                if check["pin"] == constraints.clock and check["timing_type"] == "min_pulse_width"]
+    kinds = []
+    for level, table in ((1, "rise_constraint"), (0, "fall_constraint")):
+        if table not in check["tables"]:
+            continue
+        levels = constraints.pulse_levels(level, data)
+        if not levels:
+            raise ArcError(f"{constraints.discovery['cell']}: no {'high' if level else 'low'} pulse of"
+                           f" {constraints.clock} moves an output")
+        # an open latch must pass its data inward, which can take longer than the clock's own delay
+        # to the output, so the full bracket reaches the reference pulse's width
+        longest = None if constraints.group == "ff" else lambda slew, delay: max(2.5 * slew + delay, LONG_SEPARATION)
+        kinds.append(Kind(
+            constraints.clock, constraints.clock, "min_pulse_width", table,
+            lambda c, r, new, level=level: lambda width: constraints.pulse(level, c, width, data, new),
+            lambda c, r, new, level=level: constraints.pulse_reference(level, c, data, new),
+            levels, lambda c: 2 * PS + 0.1 * c, adaptive=len(levels) > 1, longest=longest,
+        ))
+    return kinds
 
 
 def all_kinds(constraints):
@@ -227,10 +270,7 @@ def kind_tables(pool, constraints, kinds, index_1, index_2):
     entries = {}
     for kind in kinds:
         values = [[limits[(kind.name, c, r)] / PS for r in slews_2] for c in slews_1]
-        entry = entries.setdefault((kind.pin, kind.related_pin, kind.timing_type), {
-            "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "tables": {},
-        })
-        entry["tables"][kind.table] = {"index_1": list(index_1), "index_2": list(index_2), "values": values}
+        entry_of(entries, kind)["tables"][kind.table] = {"index_1": list(index_1), "index_2": list(index_2), "values": values}
     trials = sum(search.trials for search in searches) + len(refs)
     return list(entries.values()), trials
 
@@ -251,7 +291,7 @@ def pulse_tables(pool, constraints, kinds, index):
         for kind in kinds:
             order = kind.order(bound.get(kind.name))
             delay = max(refs[kind.reference(slew, None, level)] for level in kind.levels)
-            full = (LOW_WIDTH, 2.5 * slew + delay)
+            full = (LOW_WIDTH, kind.longest(slew, delay) if kind.longest else 2.5 * slew + delay)
             if position:
                 bracket = along(limits[kind.name], slews, PULSE_WIDTHS)
                 bracket = (max(bracket[0], LOW_WIDTH), max(bracket[1], LOW_WIDTH + RESOLUTION))
@@ -268,10 +308,7 @@ def pulse_tables(pool, constraints, kinds, index):
         searches += [search for _, search, _ in placed]
     entries = {}
     for kind in kinds:
-        entry = entries.setdefault((kind.pin, kind.related_pin, kind.timing_type), {
-            "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "tables": {},
-        })
-        entry["tables"][kind.table] = {"index_1": list(index), "values": [value / PS for value in limits[kind.name]]}
+        entry_of(entries, kind)["tables"][kind.table] = {"index_1": list(index), "values": [value / PS for value in limits[kind.name]]}
     return list(entries.values()), sum(search.trials for search in searches) + len(refs)
 
 
@@ -299,8 +336,141 @@ def direct_searches(pool, constraints, items, start_width):
     return [search for _, search, _ in placed]
 
 
+# Side states whose limits differ by more than half the gate's bound get a group each
+STATE_BOUND_PS = 1.5
+
+
+def check_condition(constraints, pin, states):
+    """`when` and `sdf_cond` over the other constrained pins, in the order of their names, that hold
+    in exactly the given states."""
+    names = sorted(other for other in constraints.data if other != pin)
+    listed = {tuple(dict(state)[name] for name in names) for state in states}
+    return condition(names, {bits: int(bits in listed) for bits in product((0, 1), repeat=len(names))})
+
+
+def states_of_when(constraints, pin, when):
+    """The side states of a pin in which a written `when` holds; a `when` naming no constrained
+    pin, or holding in none of them, fails."""
+    if not when:
+        return constraints.side_states(pin)
+    text = when.replace("!", " not ").replace("*", " and ").replace("+", " or ")
+    names = [other for other in constraints.data if other != pin]
+    found = []
+    for side in constraints.side_states(pin):
+        try:
+            holds = eval(text, {"__builtins__": {}}, {name: bool(level) for name, level in side})
+        except (NameError, SyntaxError) as error:
+            raise ArcError(f"`when` {when!r} of {pin} is not a condition on {', '.join(names)}: {error}") from None
+        if holds:
+            found.append(side)
+    if not found:
+        raise ArcError(f"`when` {when!r} of {pin} holds in none of its side states")
+    return found
+
+
+def state_groups(constraints, entries, bound_ps=STATE_BOUND_PS):
+    """Entries of one pin and check merged over side states whose tables agree within the bound.
+
+    Each group's tables hold its largest member at every grid point, under the `when` of its
+    states. Unlike a split delay arc, a split check keeps no group of all its states: STA applies
+    every conditional check that a case analysis does not rule out, so the split groups already
+    bind, and a group of all states would claim the slowest state's limit in the faster ones."""
+    keyed = {}
+    for entry in entries:
+        keyed.setdefault((entry["pin"], entry["related_pin"], entry["timing_type"]), []).append(entry)
+    found = []
+    for (pin, related, timing_type), members in keyed.items():
+        if not any("states" in member for member in members):
+            found += members
+            continue
+        names = sorted(members[0]["tables"])
+        for member in members:
+            if sorted(member["tables"]) != names or any(
+                    {k: v for k, v in member["tables"][name].items() if k != "values"}
+                    != {k: v for k, v in members[0]["tables"][name].items() if k != "values"} for name in names):
+                raise ArcError(f"{timing_type} of {pin}: side states were searched on different tables")
+        shape = members[0]["tables"][names[0]]
+        cells = [(i, j) for i in range(len(shape["index_1"])) for j in range(len(shape.get("index_2") or [None]))]
+
+        def value(member, name, cell):
+            rows = member["tables"][name]["values"]
+            return rows[cell[0]][cell[1]] if "index_2" in shape else rows[cell[0]]
+
+        points = [{f"{index}:{name}": value(member, name, cell) for index, member in enumerate(members) for name in names}
+                  for cell in cells]
+        for group in group_states(points, len(members), names, 0.0, bound_ps):
+            tables = {}
+            for name in names:
+                largest = {cell: max(value(members[index], name, cell) for index in group) for cell in cells}
+                table = {k: v for k, v in shape.items() if k != "values"}
+                if "index_2" in shape:
+                    table["values"] = [[largest[(i, j)] for j in range(len(shape["index_2"]))]
+                                       for i in range(len(shape["index_1"]))]
+                else:
+                    table["values"] = [largest[(i, 0)] for i in range(len(shape["index_1"]))]
+                tables[name] = table
+            states = [state for index in group for state in members[index]["states"]]
+            when, sdf = check_condition(constraints, pin, [tuple(state.items()) for state in states])
+            grouped = {"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables,
+                       "states": states}
+            if when:
+                grouped.update(when=when, sdf_cond=sdf)
+            found.append(grouped)
+    return found
+
+
+def joined(members):
+    """One kind over the side states of several, whose limit is the largest over all of them."""
+    if len(members) == 1:
+        return members[0]
+    first = members[0]
+    levels = tuple((index, level) for index, kind in enumerate(members) for level in kind.levels)
+    return Kind(
+        first.pin, first.related_pin, first.timing_type, first.table,
+        lambda c, r, level: members[level[0]].make(c, r, level[1]),
+        lambda c, r, level: members[level[0]].reference(c, r, level[1]),
+        levels, first.width, state=tuple(state_key(kind.state) for kind in members), joined=True,
+        longest=first.longest,
+    )
+
+
+def entry_kind(kinds, entry, table):
+    """The kind that judges one written table: its own, or the join over the group's side states;
+    None for a table that no searched kind gives."""
+    states = entry.get("states") or [()]
+    members = [kinds.get((entry["pin"], entry["related_pin"], entry["timing_type"], table, state_key(state)))
+               for state in states]
+    if all(member is None for member in members):
+        return None
+    if any(member is None for member in members):
+        raise ArcError(f"{entry['timing_type']} {table} of {entry['pin']}: no searched kind for some of its"
+                       f" side states {states}")
+    return joined(members)
+
+
 # Two independent searches of one trial each resolve its limit to 0.2 ps
 TRANSPOSE_PS = 2 * RESOLUTION / PS + 0.1
+WINDOW_PS = 2 * RESOLUTION / PS
+
+
+def window_misses(setup, hold):
+    """Grid points where the setup and hold of one edge, in one set of side states, add to less than
+    nothing: the same data edge would then be both captured and kept out."""
+    if hold is None:
+        return [f"{setup['timing_type']} of {setup['pin']} has no hold"]
+    lines = []
+    for name, table in sorted(setup["tables"].items()):
+        other = hold["tables"].get(name)
+        if other is None or other["index_1"] != table["index_1"] or other.get("index_2") != table.get("index_2"):
+            lines.append(f"hold of {setup['pin']} has no {name} on the grid of its setup")
+            continue
+        for i, x in enumerate(table["index_1"]):
+            for j, y in enumerate(table["index_2"]):
+                total = table["values"][i][j] + other["values"][i][j]
+                if total < -WINDOW_PS - 1e-9:
+                    lines.append(f"setup and hold of {setup['pin']} {name} at {x:g}/{y:g} ps add to {total:.2f} ps,"
+                                 " so one data edge would be both captured and kept out")
+    return lines
 
 
 def consistency_misses(entries):
@@ -309,13 +479,22 @@ def consistency_misses(entries):
     A non_seq_setup of P against R and a non_seq_hold of R against P judge the same trial (P
     released first) with the axes swapped, so their searched limits agree to the search's
     resolution. Recovery and removal of one pin cannot both work at one release time, so their
-    sum is never negative."""
-    found = {(entry["pin"], entry["related_pin"], entry["timing_type"]): entry for entry in entries}
+    sum is never negative, and neither is that of the setup and hold of one edge in one side state.
+    Entries are taken before side states are grouped."""
+    found = {}
+    for entry in entries:
+        state = state_key(entry["states"][0]) if entry.get("states") else ()
+        if len(entry.get("states") or ()) > 1:
+            raise ArcError(f"{entry['timing_type']} of {entry['pin']}: consistency is checked before side states"
+                           " are grouped")
+        found[(entry["pin"], entry["related_pin"], entry["timing_type"], state)] = entry
     lines = []
-    for (pin, related, timing_type), entry in sorted(found.items()):
+    for (pin, related, timing_type, state), entry in sorted(found.items()):
+        if timing_type.startswith("setup_"):
+            lines += window_misses(entry, found.get((pin, related, timing_type.replace("setup_", "hold_"), state)))
         if timing_type.startswith("non_seq_setup_"):
             words = timing_type.split("_")
-            other = found.get((related, pin, f"non_seq_hold_{words[-1]}"))
+            other = found.get((related, pin, f"non_seq_hold_{words[-1]}", state))
             if other is None:
                 lines.append(f"{timing_type} of {pin} against {related} has no non_seq_hold of {related} against {pin}")
                 continue
@@ -334,7 +513,7 @@ def consistency_misses(entries):
                                              f" {mine:.2f} ps, but the same trial as non_seq_hold of {related}"
                                              f" against {pin} gives {theirs:.2f} ps")
         if timing_type.startswith("recovery_"):
-            other = found.get((pin, related, timing_type.replace("recovery_", "removal_")))
+            other = found.get((pin, related, timing_type.replace("recovery_", "removal_"), state))
             if other is None:
                 lines.append(f"{timing_type} of {pin} has no removal")
                 continue

@@ -9,10 +9,10 @@ from anark.timing.capacitance import measure_capacitance
 from anark.timing.constraint import Constraints, unsupported
 from anark.timing.delay import measure_arc, measure_asynchronous_arc
 from anark.timing.fixed import FIXED_POINTS, FixedError, fixed_entries
-from anark.timing.gate import gate_items, measure_items, point_text, run_gate as gate_points, worst_by_table
+from anark.timing.gate import gate_items, group_text, measure_items, point_text, run_gate as gate_points, worst_by_table
 from anark.timing.kinds import (
     all_kinds, clock_pulse_kinds, consistency_misses, kind_tables, non_seq_kinds, pulse_kinds, pulse_tables,
-    release_kinds, setup_hold_kinds,
+    release_kinds, setup_hold_kinds, state_groups,
 )
 
 BOUND_PCT = 5.0
@@ -79,18 +79,6 @@ def constraint_setup(kit, build, cell):
     return Constraints(bench, discovery, load), library
 
 
-def constraint_index(profile, constraints, library, cell):
-    """Constrained and related slews of setup and hold, and the slews of pulse width, in ps."""
-    if profile == "sample":
-        return SAMPLE_GRID, SAMPLE_GRID, SAMPLE_GRID
-    prefix = "rising" if constraints.active == "rise" else "falling"
-    index_1, index_2 = kit_index(library, cell, constraints.data[0], constraints.clock,
-                                 "rise_constraint", timing_type=f"setup_{prefix}")
-    pulse_index, _ = kit_index(library, cell, constraints.clock, constraints.clock,
-                               "rise_constraint", timing_type="min_pulse_width")
-    return index_1, index_2, pulse_index
-
-
 def kind_index(profile, library, cell, kind):
     """The slews of one kind's table in ps: the sample grid, or the kit's index of the same group."""
     if profile == "sample":
@@ -98,27 +86,40 @@ def kind_index(profile, library, cell, kind):
     return kit_index(library, cell, kind.pin, kind.related_pin, kind.table, timing_type=kind.timing_type)
 
 
+def grid_tables(pool, profile, constraints, library, cell, kinds, name):
+    """Tables of two axes of several kinds, searched together on each grid that the kit gives them."""
+    groups = {}
+    for kind in kinds:
+        index = kind_index(profile, library, cell, kind)
+        groups.setdefault((tuple(index[0]), tuple(index[1])), []).append(kind)
+    entries, count = [], 0
+    for (index_1, index_2), members in sorted(groups.items()):
+        print(f"{cell}: {name.replace('_', ' ')} of {len(members)} tables on {len(index_1)} by {len(index_2)} slews")
+        found, used = kind_tables(pool, constraints, members, list(index_1), list(index_2))
+        entries += found
+        count += used
+    return entries, count
+
+
+def one_axis_tables(pool, profile, constraints, library, cell, kinds):
+    """Pulse width tables of several kinds, which must share one index."""
+    found = {tuple(kind_index(profile, library, cell, kind)[0]) for kind in kinds}
+    if len(found) != 1:
+        raise ArcError(f"{cell}: the pulse widths of {', '.join(kind.pin for kind in kinds)} have different indices")
+    index = list(found.pop())
+    print(f"{cell}: pulse width of {len(kinds)} tables on {len(index)} slews")
+    return pulse_tables(pool, constraints, kinds, index)
+
+
 def asynchronous_tables(pool, meter, profile, constraints, library, cell):
     """Recovery, removal, the checks between clear and preset, and their pulse widths."""
     entries, trials = [], {}
     for name, family in (("recovery_removal", release_kinds), ("non_seq", non_seq_kinds)):
-        groups = {}
-        for kind in family(constraints):
-            index = kind_index(profile, library, cell, kind)
-            groups.setdefault((tuple(index[0]), tuple(index[1])), []).append(kind)
-        count = 0
-        for (index_1, index_2), kinds in sorted(groups.items()):
-            print(f"{cell}: {name.replace('_', ' ')} of {len(kinds)} tables on {len(index_1)} by {len(index_2)} slews")
-            found, used = kind_tables(pool, constraints, kinds, list(index_1), list(index_2))
-            entries += found
-            count += used
-        trials[name] = count
+        found, trials[name] = grid_tables(pool, profile, constraints, library, cell, family(constraints), name)
+        entries += found
         meter.close(name)
-    kinds = pulse_kinds(constraints)
-    found = {tuple(kind_index(profile, library, cell, kind)[0]) for kind in kinds}
-    if len(found) != 1:
-        raise ArcError(f"{cell}: the pulse widths of {', '.join(kind.pin for kind in kinds)} have different indices")
-    found, trials["asynchronous_pulse"] = pulse_tables(pool, constraints, kinds, list(found.pop()))
+    found, trials["asynchronous_pulse"] = one_axis_tables(pool, profile, constraints, library, cell,
+                                                          pulse_kinds(constraints))
     meter.close("asynchronous_pulse")
     return entries + found, trials
 
@@ -142,13 +143,13 @@ def run_constraints(kit, build, cell, profile):
         save_json(out, {"cell": cell, "profile": profile, "entries": [], "not_built": reason, "kinds": {}})
         return 0
     constraints, library = constraint_setup(kit, build, cell)
-    index_1, index_2, pulse_index = constraint_index(profile, constraints, library, cell)
-    print(f"{cell}: setup and hold on {len(index_1)} by {len(index_2)} slews, pulse width on {len(pulse_index)}")
     with cell_pool(kit, build, cell) as pool:
         meter = Meter(pool)
-        entries, grid_trials = kind_tables(pool, constraints, setup_hold_kinds(constraints), index_1, index_2)
+        entries, grid_trials = grid_tables(pool, profile, constraints, library, cell,
+                                           setup_hold_kinds(constraints), "setup_and_hold")
         meter.close("setup_hold")
-        pulses, pulse_trials = pulse_tables(pool, constraints, clock_pulse_kinds(constraints), pulse_index)
+        pulses, pulse_trials = one_axis_tables(pool, profile, constraints, library, cell,
+                                               clock_pulse_kinds(constraints))
         meter.close("min_pulse_width")
         trials = {"setup_hold": grid_trials, "min_pulse_width": pulse_trials}
         if constraints.asserted:
@@ -157,11 +158,13 @@ def run_constraints(kit, build, cell, profile):
             trials.update(counts)
     entries = rounded(entries + pulses)
     contradictions = consistency_misses(entries)
+    entries = state_groups(constraints, entries)
     for entry in entries:
         for name, table in sorted(entry["tables"].items()):
             rows = table["values"] if "index_2" in table else [table["values"]]
             flat = [value for row in rows for value in row]
-            print(f"  {entry['timing_type']} {entry['pin']} {name}: {min(flat):.2f} to {max(flat):.2f} ps")
+            where = f" when {entry['when']}" if entry.get("when") else ""
+            print(f"  {entry['timing_type']} {entry['pin']} {name}{where}: {min(flat):.2f} to {max(flat):.2f} ps")
     save_json(out, {
         "cell": cell, "profile": profile, "entries": entries,
         "trials": trials, "contradictions": contradictions, **meter.record(),
@@ -200,7 +203,7 @@ def run_gate(kit, build, cell, profile):
 
 def print_items(cell, items):
     for item in items:
-        print(f"{'pass' if item['passes'] else 'MISS'}: {cell} {item['timing_type']} {item['pin']} {item['table']}"
+        print(f"{'pass' if item['passes'] else 'MISS'}: {cell} {item['timing_type']} {item['pin']} {item['table']}{group_text(item)}"
               f" at {point_text(item)} ps: table {item['table_ps']:.2f} ps,"
               f" direct {item['direct_ps']:.2f} ps, error {item['error_ps']:+.2f} ps")
 
@@ -216,7 +219,7 @@ def run_fixed(kit, build, cell, library_path):
     constraints, _ = constraint_setup(kit, build, cell)
     kinds = all_kinds(constraints)
     items = []
-    for entry, point in fixed_entries(library, cell, points):
+    for entry, point in fixed_entries(library, cell, points, constraints):
         items += gate_items([entry], kinds, point)
     with cell_pool(kit, build, cell) as pool:
         meter = Meter(pool)

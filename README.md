@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up and the work. Each makes its o
 | Command | What it does |
 | --- | --- |
 | `make lib` | characterises the working set into `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib` |
-| `make check` | runs the tests and the R survey, characterises the sample afresh into `build/lib/sample/`, signs it off, and searches twelve constraint points of DFFASRHQNx1, a cell outside the sample, against their tables in the committed full library (`make fixed`) |
+| `make check` | runs the tests and the R survey, characterises the sample afresh into `build/lib/sample/`, signs it off, and searches fixed constraint points of DFFASRHQNx1, ICGx2 and SDFHx1, the cells outside the sample, against their tables in the committed full library (`make fixed`) |
 
 `make survey` runs discovery and arc derivation, with no ngspice, on every sequential cell of the
 kit in the R, L and SL flavours and compares each with that flavour's kit Liberty into

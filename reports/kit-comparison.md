@@ -1,6 +1,6 @@
 # Kit comparison
 
-Written by anark 0.1.0 on 2026-12-20 17:53 UTC from the output of signoff 1.6c for the run anark (verdict PASS) in `build/signoff/anark`. It reads `models/reference.tt.csv` and the arcs items of `report.json`, and nothing else.
+Written by anark 0.1.0 on 2026-12-20 21:07 UTC from the output of signoff 1.6c for the run anark (verdict PASS) in `build/signoff/anark`. It reads `models/reference.tt.csv` and the arcs items of `report.json`, and nothing else.
 
 Delays and slews are given in percent of the reference value. Constraints are given in ps, because a kit constraint can be exactly 0. The worst error is the one of largest magnitude, shown with its sign. Each histogram bin holds the errors from its lower edge up to, but not including, its upper edge.
 
@@ -14,15 +14,15 @@ Each entry of Anark's tables (own_ps) is compared with the kit's table at the sa
 | cell_fall | 588 | 0 | +4.30% | 4.30% | +12.98% | DHLx1_ASAP7_75t_R CLK-Q cell_fall [6 0] |
 | rise_transition | 686 | 0 | +2.25% | 2.25% | +4.21% | DFFHQNx2_ASAP7_75t_R CLK-QN rise_transition [2 0] |
 | fall_transition | 588 | 0 | +4.00% | 4.00% | +6.40% | DFFASRHQNx1_ASAP7_75t_R CLK-QN fall_transition [3 0] |
-| hold_falling | 98 | 0 | -2.08 ps | 2.08 ps | -8.55 ps | DFFLQNx1_ASAP7_75t_R CLK-D rise_constraint [6 5] |
-| hold_rising | 196 | 0 | -0.59 ps | 2.07 ps | -9.95 ps | DFFASRHQNx1_ASAP7_75t_R CLK-D rise_constraint [6 2] |
-| min_pulse_width | 56 | 0 | -1.86 ps | 2.58 ps | -235.75 ps | DFFLQNx1_ASAP7_75t_R CLK-CLK rise_constraint [6] |
+| hold_falling | 196 | 0 | -2.59 ps | 2.59 ps | -11.96 ps | DHLx1_ASAP7_75t_R CLK-D rise_constraint [6 2] |
+| hold_rising | 882 | 0 | -1.05 ps | 3.07 ps | -48.69 ps | ICGx2_ASAP7_75t_R CLK-SE@!ENA rise_constraint [6 6] |
+| min_pulse_width | 91 | 0 | -1.78 ps | 2.54 ps | -261.41 ps | ICGx2_ASAP7_75t_R CLK-CLK rise_constraint [6] |
 | non_seq_hold_rising | 98 | 0 | -3.06 ps | 3.16 ps | -11.06 ps | DFFASRHQNx1_ASAP7_75t_R SETN-RESETN rise_constraint [6 6] |
 | non_seq_setup_rising | 98 | 0 | -1.85 ps | 2.83 ps | -20.29 ps | DFFASRHQNx1_ASAP7_75t_R SETN-RESETN rise_constraint [0 6] |
 | recovery_rising | 98 | 0 | -2.94 ps | 3.06 ps | -12.46 ps | DFFASRHQNx1_ASAP7_75t_R CLK-SETN rise_constraint [2 6] |
 | removal_rising | 98 | 0 | +0.20 ps | 2.28 ps | +8.66 ps | DFFASRHQNx1_ASAP7_75t_R CLK-SETN rise_constraint [0 6] |
-| setup_falling | 98 | 0 | -0.25 ps | 0.97 ps | +7.28 ps | DFFLQNx1_ASAP7_75t_R CLK-D rise_constraint [6 2] |
-| setup_rising | 196 | 0 | -1.25 ps | 2.33 ps | -9.95 ps | DFFASRHQNx1_ASAP7_75t_R CLK-D fall_constraint [2 6] |
+| setup_falling | 196 | 0 | -0.35 ps | 1.37 ps | +7.96 ps | DHLx1_ASAP7_75t_R CLK-D rise_constraint [6 4] |
+| setup_rising | 980 | 0 | -0.11 ps | 1.99 ps | +14.64 ps | ICGx2_ASAP7_75t_R CLK-ENA@!SE rise_constraint [6 5] |
 
 ### Histogram of delay and slew error (%)
 
@@ -47,18 +47,18 @@ Each entry of Anark's tables (own_ps) is compared with the kit's table at the sa
 
 | Error (ps) | hold_falling | hold_rising | min_pulse_width | non_seq_hold_rising | non_seq_setup_rising | recovery_rising | removal_rising | setup_falling | setup_rising |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| below -50 | 0 | 0 | 16 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -50 to -20 | 0 | 0 | 6 | 0 | 1 | 0 | 0 | 0 | 0 |
-| -20 to -10 | 0 | 0 | 2 | 5 | 7 | 7 | 0 | 0 | 0 |
-| -10 to -5 | 13 | 14 | 1 | 22 | 11 | 11 | 2 | 0 | 28 |
-| -5 to -2 | 40 | 50 | 2 | 43 | 29 | 46 | 26 | 21 | 53 |
-| -2 to -1 | 16 | 18 | 7 | 7 | 12 | 20 | 6 | 16 | 24 |
-| -1 to 0 | 12 | 25 | 5 | 8 | 11 | 8 | 10 | 19 | 26 |
-| 0 to 1 | 16 | 26 | 11 | 3 | 13 | 1 | 18 | 31 | 27 |
-| 1 to 2 | 1 | 24 | 3 | 2 | 2 | 3 | 8 | 3 | 14 |
-| 2 to 5 | 0 | 23 | 3 | 8 | 10 | 2 | 20 | 2 | 19 |
-| 5 to 10 | 0 | 16 | 0 | 0 | 2 | 0 | 8 | 6 | 5 |
-| 10 to 20 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| below -50 | 0 | 0 | 26 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -50 to -20 | 0 | 68 | 11 | 0 | 1 | 0 | 0 | 0 | 0 |
+| -20 to -10 | 4 | 30 | 3 | 5 | 7 | 7 | 0 | 0 | 0 |
+| -10 to -5 | 29 | 110 | 1 | 22 | 11 | 11 | 2 | 0 | 89 |
+| -5 to -2 | 78 | 183 | 3 | 43 | 29 | 46 | 26 | 40 | 181 |
+| -2 to -1 | 35 | 54 | 9 | 7 | 12 | 20 | 6 | 36 | 93 |
+| -1 to 0 | 29 | 76 | 8 | 8 | 11 | 8 | 10 | 38 | 140 |
+| 0 to 1 | 20 | 85 | 16 | 3 | 13 | 1 | 18 | 45 | 136 |
+| 1 to 2 | 1 | 68 | 8 | 2 | 2 | 3 | 8 | 14 | 122 |
+| 2 to 5 | 0 | 136 | 6 | 8 | 10 | 2 | 20 | 13 | 155 |
+| 5 to 10 | 0 | 69 | 0 | 0 | 2 | 0 | 8 | 10 | 56 |
+| 10 to 20 | 0 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 8 |
 | 20 to 50 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | 50 or more | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
