@@ -1,38 +1,39 @@
 # Sign-off of the full library
 
-This is the result of `make lib` followed by `signoff run signoff/anark.full.toml` (`make signoff-full`).
-Both ran on 2026-12-20 in a clean clone of commit 4f33375 on this machine, `make lib` with four worker
-processes on four cores, and `make lib` took 2,446 s (40.8 minutes) while other work shared the
-machine. The run judged `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib`, and
-`lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib` equals that file apart from its comment lines (the committed
-copy came from the project's own build of the same code, and a `diff` of the two showed no other
-line). Signoff simulated its own netlist of each cell from the kit's `.sp`. The last line was SIGNOFF
-PASS. The clone had no `../shared`, so signoff's lock check was not applicable there; in the
-project's own folder the same library's run passed the lock check, 2 of 2.
+This is the result of `make lib` followed by `signoff run signoff/anark.full.toml` (`make signoff-full`),
+both run on 2026-12-20 in the project's own folder on the tree of commit e2143bb. The constraint
+tables of DHLx1, ICGx2 and SDFHx1 and their gates were searched in that work with four or five
+worker processes. Every other table came from the run cache of earlier builds: the constraint stages
+of DFFHQNx2, DFFLQNx1 and DFFASRHQNx1 were rerun, ran no deck, and gave Liberty equal, line for line,
+to the cells of the library committed before this work, which came from a clean-clone `make lib` of
+commit 4f33375. The run judged `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib`, and
+`lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib` is a copy of it. Signoff simulated its own netlist of each
+cell from the kit's `.sp`. The last line was SIGNOFF PASS.
 
 | Check | Result |
 | --- | --- |
+| lock | 2 of 2 items passed |
 | liberty | 22 of 22 items passed, and OpenSTA made no complaint |
 | reference | median error of delays and slews 3.62% against the kit's tables, at most 10% |
 | logic | 6 of 6 passed |
-| arcs | 125 of 125 items passed, 52 of them on DFFASRHQNx1 |
-| lock, spec, rebuilt, goals, faults | not applicable to this configuration in that clone |
+| arcs | 163 of 163 items passed: 52 on DFFASRHQNx1, 36 on SDFHx1, 23 on DHLx1, 20 on ICGx2 and 16 each on DFFHQNx2 and DFFLQNx1 |
+| spec, rebuilt, goals, faults | not applicable to this configuration |
 
-On DFFASRHQNx1, signoff simulated the delay and slew of CLK to QN, of every RESETN to QN group and
-of the SETN to QN clear groups with RESETN high, on a grid point and between points, and one grid
-point of each setup, hold, recovery, removal and pulse width. Signoff's notes name what it did not
-simulate: the non-sequential checks (a kind it does not simulate), and the SETN to QN groups whose
-`when` needs RESETN low, since it allows no input sequence with both RESETN and SETN low. Those
-figures are held to decks written by hand in `tests/test_asynchronous_points.py` (SETN falling and
-rising with RESETN held low, and non_seq_setup and non_seq_hold of RESETN against SETN).
+Every cell is written for use, with no `dont_use`, and holds every arc and check that discovery
+finds for it. On DHLx1, ICGx2 and SDFHx1 signoff ran one grid point of each setup and hold table,
+each `when` group of ICGx2 and SDFHx1 on its own, and the clock's pulse widths, and found the cell
+working at each limit and disturbed 30% short of it.
 
-Signoff printed that the constraints of this library sit 13% from the kit's at the median, a figure
-it does not judge. `reports/kit-comparison.md` gives the histograms of a run of the same library.
+Signoff's notes name what it did not simulate. The high pulse of ICGx2's CLK (its `rise_constraint`
+of min_pulse_width) has no input sequence that signoff allows, and it is held to a deck written by
+hand in `tests/test_storage_points.py`, as every other kind of latch, clock gate and scan check is
+at one point there. The non-sequential checks of DFFASRHQNx1 are a kind signoff does not simulate,
+and its SETN to QN groups whose `when` needs RESETN low need both pins low, which signoff allows in
+no sequence. Those are held to the decks written by hand in `tests/test_asynchronous_points.py`.
 
-DHLx1, ICGx2 and SDFHx1 are written with `dont_use : true` and a comment that names each check not
-measured yet, and the pending list holds a row for each. DFFASRHQNx1 is written for use, with every
-arc and check that discovery finds for it.
+Signoff printed that the constraints of this library sit 14% from the kit's at the median, a figure
+it does not judge. `reports/kit-comparison.md` gives the histograms of this run.
 
-The constraint gate ran on the full grids of DFFHQNx2, DFFLQNx1 and DFFASRHQNx1 in the same
-`make lib`. All 88 of its points passed the 3 ps bound, the worst at 1.66 ps (min_pulse_width of
-SETN at 250 ps); `reports/constraint-gate.full.md` gives the worst point of each table.
+The constraint gate ran on the full grids of all six cells in the same work. All 224 of its points
+passed the 3 ps bound, the worst at 1.85 ps (setup_rising of ICGx2's SE when !ENA, rise_constraint,
+at 250/250 ps). `reports/constraint-gate.full.md` gives the worst point of each table.
