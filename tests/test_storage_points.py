@@ -358,58 +358,53 @@ def test_gate_blocking_setup_and_hold_against_separate_decks(tmp_path):
     assert found["setup_below"] > BAND and found["hold_below"] > BAND, "0.2 ps below either limit GCLK must move"
 
 
-def test_gate_low_pulse_against_separate_decks(tmp_path):
-    print("gate pulse: ICGx2 low CLK pulse at 20 ps slew, 1.44 fF, ENA high and 0 stored, searched, then"
-          " simulated at the limit and 0.2 ps below")
+def gate_pulse_arrivals(tmp_path, level, clock):
+    """ICGx2's CLK pulse at level with ENA high, searched by the product, then simulated by hand at
+    a 500 ps width, at the limit and 0.2 ps below; clock(width) gives CLK's wave. Gives the
+    product's limit, GCLK's waves and the widths by label."""
     kit, netlist, constraints = opened(tmp_path, GATE)
     with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
         (search,) = product_limits(pool, constraints, [(
-            lambda width: constraints.pulse(0, SLEW, width, "ENA", 1), constraints.pulse_reference(0, SLEW, "ENA", 1))])
+            lambda width: constraints.pulse(level, SLEW, width, "ENA", 1),
+            constraints.pulse_reference(level, SLEW, "ENA", 1))])
         limit = search.passing
         print(f"gate pulse: limit {limit / PS:.3f} ps after {search.trials} trials,"
               f" product reference {search.reference / PS:.2f} ps")
-
-        # store 0 while CLK is low, raise CLK, then ENA
         widths = {"long": LONG_SEPARATION, "at": limit, "below": limit - RESOLUTION}
-        decks = [separate_deck(netlist, GATE, f"gate_pulse_{label}", {
+        decks = [separate_deck(netlist, GATE, f"gate_pulse_{level}_{label}", {
             "ena": wave(0, (400 * PS, 1)),
             "se": wave(0),
-            "clk": pulse(0, EDGE, width, (200 * PS, 1)),
+            "clk": clock(width),
         }, stop_after(EDGE + width)) for label, width in widths.items()]
         results = dict(zip(widths, pool.run(decks)))
         print(f"gate pulse: {pool.stats.decks_run} decks run")
+    return limit, {label: Wave(result, GATE) for label, result in results.items()}, widths
 
-    waves = {label: Wave(result, GATE) for label, result in results.items()}
-    found = {label: waves[label].arrival("rise", EDGE + width, EDGE - RAMP) for label, width in widths.items()}
-    print(f"gate pulse: GCLK from the trailing CLK rise {shown(found)}")
-    assert all(wave.within(0.0, EDGE)[1] <= BAND for wave in waves.values()), "GCLK must stay low before the pulse"
+
+def assert_within_ten_percent(found):
     assert found["long"] is not None
     assert found["at"] is not None and found["at"] <= 1.1 * found["long"]
     assert found["below"] is None or found["below"] > 1.1 * found["long"]
 
 
+def test_gate_low_pulse_against_separate_decks(tmp_path):
+    print("gate pulse: ICGx2 low CLK pulse at 20 ps slew, 1.44 fF, ENA high and 0 stored, searched, then"
+          " simulated at the limit and 0.2 ps below")
+
+    # store 0 while CLK is low, raise CLK, then ENA
+    _, waves, widths = gate_pulse_arrivals(tmp_path, 0, lambda width: pulse(0, EDGE, width, (200 * PS, 1)))
+    found = {label: waves[label].arrival("rise", EDGE + width, EDGE - RAMP) for label, width in widths.items()}
+    print(f"gate pulse: GCLK from the trailing CLK rise {shown(found)}")
+    assert all(trace.within(0.0, EDGE)[1] <= BAND for trace in waves.values()), "GCLK must stay low before the pulse"
+    assert_within_ten_percent(found)
+
+
 def test_gate_high_pulse_against_separate_decks(tmp_path):
     print("gate pulse: ICGx2 high CLK pulse at 20 ps slew, 1.44 fF, ENA high, searched, then simulated at the"
           " limit and 0.2 ps below; signoff runs no such pulse, so this deck is its only second simulation")
-    kit, netlist, constraints = opened(tmp_path, GATE)
-    with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
-        (search,) = product_limits(pool, constraints, [(
-            lambda width: constraints.pulse(1, SLEW, width, "ENA", 1), constraints.pulse_reference(1, SLEW, "ENA", 1))])
-        limit = search.passing
-        print(f"gate pulse: limit {limit / PS:.3f} ps after {search.trials} trials,"
-              f" product reference {search.reference / PS:.2f} ps")
 
-        # enable the gate while CLK is low, then pulse CLK high
-        widths = {"long": LONG_SEPARATION, "at": limit, "below": limit - RESOLUTION}
-        decks = [separate_deck(netlist, GATE, f"gate_high_pulse_{label}", {
-            "ena": wave(0, (400 * PS, 1)),
-            "se": wave(0),
-            "clk": pulse(0, EDGE, width),
-        }, stop_after(EDGE + width)) for label, width in widths.items()]
-        results = dict(zip(widths, pool.run(decks)))
-        print(f"gate pulse: {pool.stats.decks_run} decks run")
-
-    waves = {label: Wave(result, GATE) for label, result in results.items()}
+    # enable the gate while CLK is low, then pulse CLK high
+    _, waves, _ = gate_pulse_arrivals(tmp_path, 1, lambda width: pulse(0, EDGE, width))
     found = {}
     for label, trace in waves.items():
         crossed = trace.crossing(VDD / 2, "rise", EDGE - RAMP)
@@ -417,9 +412,7 @@ def test_gate_high_pulse_against_separate_decks(tmp_path):
         found[label] = None if top is None or trace.value[-1] > BAND else crossed - EDGE
     print(f"gate pulse: GCLK from the leading CLK rise, where it reaches 90% and returns low, {shown(found)}")
     assert all(trace.within(0.0, EDGE - RAMP)[1] <= BAND for trace in waves.values()), "GCLK must be low before"
-    assert found["long"] is not None
-    assert found["at"] is not None and found["at"] <= 1.1 * found["long"]
-    assert found["below"] is None or found["below"] > 1.1 * found["long"]
+    assert_within_ten_percent(found)
 
 
 # scan flip-flop

@@ -23,6 +23,13 @@ def run_comment(profile):
     return f"make {'sample' if profile == 'sample' else 'lib'}, run {stamp}, every table from ngspice runs on the kit's netlist"
 
 
+def conditioned(timing, group):
+    """A timing group with the `when` and `sdf_cond` of a measured group, where it has them."""
+    if group.get("when"):
+        timing.update(when=group["when"], sdf_cond=group["sdf_cond"])
+    return timing
+
+
 def delay_timings(discovery, tables, missing, unused):
     """Timing groups of every discovered arc, each output edge's tables looked up by pins and edge.
 
@@ -51,10 +58,7 @@ def delay_timings(discovery, tables, missing, unused):
                 timing = {"related_pin": arc["related_pin"], "timing_type": arc["timing_type"],
                           "timing_sense": arc["timing_sense"], "tables": found,
                           "max_capacitance": source["max_capacitance"]}
-                if group.get("when"):
-                    timing["when"] = group["when"]
-                    timing["sdf_cond"] = group["sdf_cond"]
-                timings.setdefault(arc["pin"], []).append(timing)
+                timings.setdefault(arc["pin"], []).append(conditioned(timing, group))
     unused += [f"{related} to {pin} ({timing_type}) delay tables" for related, pin, timing_type in measured
                if (related, pin, timing_type) not in asked]
     return timings
@@ -80,10 +84,7 @@ def check_timings(discovery, entries, missing, unused):
                 missing.append(describe_check(check, absent))
             if found:
                 timing = {"related_pin": check["related_pin"], "timing_type": check["timing_type"], "tables": found}
-                if source.get("when"):
-                    timing["when"] = source["when"]
-                    timing["sdf_cond"] = source["sdf_cond"]
-                timings.setdefault(check["pin"], []).append(timing)
+                timings.setdefault(check["pin"], []).append(conditioned(timing, source))
     unused += [f"{timing_type} of {pin} against {related}" for pin, related, timing_type in measured
                if (pin, related, timing_type) not in asked]
     return timings

@@ -279,7 +279,7 @@ class Constraints:
         """The capture edge at 0, and for a clock gate the clock's return after its high time."""
         edges = [Placed(self.clock, 1 - self.idle, 0.0, related_slew, "clock")]
         if self.group == "clock_gate":
-            edges.append(Placed(self.clock, self.idle, GATE_HIGH + related_slew / 0.8, related_slew, "close"))
+            edges.append(Placed(self.clock, self.idle, GATE_HIGH + edges[0].ramp, related_slew, "close"))
         return edges
 
     def _title(self, words, side):
