@@ -6,7 +6,7 @@ import pytest
 
 from anark.formats.liberty_reader import parse_liberty
 from anark.reports.search import (
-    SearchReportError, landed_counts, largest_moves, points, projection, step_seconds,
+    SearchReportError, cell_rows, landed_counts, largest_moves, points, projection, step_seconds,
 )
 
 CASES = Path(__file__).parent / "cases" / "search"
@@ -113,3 +113,25 @@ def test_projection_by_hand():
     without_pending = {step: seconds for step, seconds in steps.items() if step != "pending"}
     with pytest.raises(SearchReportError, match="pending"):
         projection(without_pending, 2)
+
+
+def test_cell_new_to_the_landed_build_is_listed_apart():
+    print("report: a cell the landed build measured no constraint of is listed, not compared; one it"
+          " measured must have its landed rows")
+    record = {"entries": [
+        {"timing_type": "setup_rising", "tables": {"rise_constraint": {"values": [[1, 2], [3, 4]]}}},
+        {"timing_type": "min_pulse_width", "tables": {"rise_constraint": {"values": [1, 2]}}},
+    ], "kinds": {"setup_hold": {"decks_run": 20}, "min_pulse_width": {"decks_run": 8}}}
+    empty = parse_liberty("library (case) { cell (CELL_X) { area : 1; } }")
+    totals = {"setup_hold": [0, 0, 0], "min_pulse_width": [0, 0, 0]}
+    lines = cell_rows("CELL_X", record, {}, empty, "landed.md", totals)
+    assert lines == ["| CELL_X | setup_hold | 4 | 20 | 5.00 | none | not measured in the landed build |",
+                     "| CELL_X | min_pulse_width | 2 | 8 | 4.00 | none | not measured in the landed build |"]
+    assert totals == {"setup_hold": [0, 0, 0], "min_pulse_width": [0, 0, 0]}
+
+    counts = {("CELL_X", "setup_hold"): {"decks": 24}, ("CELL_X", "min_pulse_width"): {"decks": 10}}
+    lines = cell_rows("CELL_X", record, counts, library([[1, 2], [3, 4]], [1, 2]), "landed.md", totals)
+    assert lines[0] == "| CELL_X | setup_hold | 4 | 20 | 5.00 | 24 | 6.00 |"
+    assert totals == {"setup_hold": [4, 20, 24], "min_pulse_width": [2, 8, 10]}
+    with pytest.raises(SearchReportError, match="no setup_hold row for CELL_X"):
+        cell_rows("CELL_X", record, {}, library([[1, 2], [3, 4]], [1, 2]), "landed.md", totals)

@@ -101,6 +101,32 @@ def step_seconds(log):
     return seconds
 
 
+def cell_rows(cell, record, counts, landed, landed_bench, totals):
+    """Rows of decks a point of one cell against the landed build, added to totals by kind.
+
+    A cell whose constraints the landed build did not measure is listed with nothing to compare,
+    and one that it measured must have its rows in the landed report."""
+    if "not_built" in record:
+        return [f"| {cell} | none | | | | | {record['not_built']} |"]
+    lines = []
+    for kind in SEARCH_KINDS:
+        count = points(record["entries"], kind)
+        decks = record["kinds"][kind]["decks_run"]
+        before = counts.get((cell, kind))
+        if before is None and constraint_tables(landed, cell):
+            raise SearchReportError(f"{landed_bench} has no {kind} row for {cell}")
+        if before is None:
+            lines.append(f"| {cell} | {kind} | {count} | {decks:.0f} | {decks / count:.2f} |"
+                         " none | not measured in the landed build |")
+            continue
+        lines.append(f"| {cell} | {kind} | {count} | {decks:.0f} | {decks / count:.2f} |"
+                     f" {before['decks']} | {before['decks'] / count:.2f} |")
+        totals[kind][0] += count
+        totals[kind][1] += decks
+        totals[kind][2] += before["decks"]
+    return lines
+
+
 def search_sections(build, cells, profile, landed_bench, landed_lib, log, cores):
     counts = landed_counts(landed_bench)
     landed = read_liberty(landed_lib)
@@ -115,30 +141,16 @@ def search_sections(build, cells, profile, landed_bench, landed_lib, log, cores)
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     totals = {kind: [0, 0, 0] for kind in SEARCH_KINDS}
-    per_deck = {kind: [0.0, 0] for kind in SEARCH_KINDS}
     for cell in cells:
         record = load_json(build.constraints(cell, profile), "constraints")
-        if "not_built" in record:
-            lines.append(f"| {cell} | none | | | | | {record['not_built']} |")
-            continue
-        for kind in SEARCH_KINDS:
-            count = points(record["entries"], kind)
-            decks = record["kinds"][kind]["decks_run"]
-            before = counts.get((cell, kind))
-            if before is None:
-                raise SearchReportError(f"{landed_bench} has no {kind} row for {cell}")
-            lines.append(f"| {cell} | {kind} | {count} | {decks:.0f} | {decks / count:.2f} |"
-                         f" {before['decks']} | {before['decks'] / count:.2f} |")
-            totals[kind][0] += count
-            totals[kind][1] += decks
-            totals[kind][2] += before["decks"]
-            per_deck[kind][0] += record["kinds"][kind]["core_seconds"]
-            per_deck[kind][1] += decks
+        lines += cell_rows(cell, record, counts, landed, landed_bench, totals)
     for kind, (count, decks, before) in totals.items():
         if count:
-            lines.append(f"| all | {kind} | {count} | {decks:.0f} | {decks / count:.2f} | {before} | {before / count:.2f} |")
+            lines.append(f"| all cells of both builds | {kind} | {count} | {decks:.0f} | {decks / count:.2f} |"
+                         f" {before} | {before / count:.2f} |")
 
-    moves = largest_moves(built, landed, [cell for cell in cells if constraint_tables(built[cell], cell)])
+    moves = largest_moves(built, landed, [cell for cell in cells
+                                          if constraint_tables(built[cell], cell) and constraint_tables(landed, cell)])
     worst = moves[0]
     lines += [
         "",
