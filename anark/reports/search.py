@@ -192,8 +192,7 @@ def projection(steps, cores):
         "## Projected CI time",
         "",
         f"The CI table of the Anark architecture (section Continuous integration), filled from this run on {cores} cores"
-        " where a step is built, projected from its figures where a next issue adds to it, and at the budget where a part"
-        " is not built yet.",
+        " where a step is built, and at the budget where a part is not built yet.",
         "",
         "| Step | Minutes | Source |",
         "| --- | --- | --- |",
