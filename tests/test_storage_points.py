@@ -359,9 +359,9 @@ def test_gate_blocking_setup_and_hold_against_separate_decks(tmp_path):
 
 
 def gate_pulse_arrivals(tmp_path, level, clock):
-    """ICGx2's CLK pulse at level with ENA high, searched by the product, then simulated by hand at
-    a 500 ps width, at the limit and 0.2 ps below; clock(width) gives CLK's wave. Gives the
-    product's limit, GCLK's waves and the widths by label."""
+    """ICGx2's CLK pulse at level with ENA high, searched by the product, then simulated in
+    hand-written decks at a 500 ps width, at the limit and 0.2 ps below; clock(width) gives CLK's
+    wave. Gives the product's limit, GCLK's waves and the widths by label."""
     kit, netlist, constraints = opened(tmp_path, GATE)
     with Pool(kit.models, kit.osdi, tmp_path / "run", workers=2) as pool:
         (search,) = product_limits(pool, constraints, [(
