@@ -91,8 +91,8 @@ def setup_hold_kinds(constraints):
                         pin, constraints.clock, f"{check}_{prefix}", table_of(edge),
                         lambda c, r, level, check=check, pin=pin, edge=edge, side=side: make_trial(
                             constraints, check, pin, edge, c, r, level, side),
-                        lambda c, r, level, check=check, pin=pin, edge=edge, side=side: constraints.reference_key(
-                            check, pin, edge, c, r, side, level),
+                        lambda c, r, level, check=check, pin=pin, edge=edge, side=side:
+                            constraints.reference_key(check, pin, edge, c, r, side, level),
                         holds if check == "hold" else (None,), settling, state=side,
                     ))
     return kinds
@@ -178,7 +178,9 @@ def clock_pulse_kinds(constraints):
                            f" {constraints.clock} moves an output")
         # an open latch must pass its data inward, which can take longer than the clock's own delay
         # to the output, so the full bracket reaches the reference pulse's width
-        longest = None if constraints.group == "ff" else lambda slew, delay: max(2.5 * slew + delay, LONG_SEPARATION)
+        longest = None
+        if constraints.group != "ff":
+            longest = lambda slew, delay: max(2.5 * slew + delay, LONG_SEPARATION)
         kinds.append(Kind(
             constraints.clock, constraints.clock, "min_pulse_width", table,
             lambda c, r, new, level=level: lambda width: constraints.pulse(level, c, width, data, new),
@@ -270,7 +272,8 @@ def kind_tables(pool, constraints, kinds, index_1, index_2):
     entries = {}
     for kind in kinds:
         values = [[limits[(kind.name, c, r)] / PS for r in slews_2] for c in slews_1]
-        entry_of(entries, kind)["tables"][kind.table] = {"index_1": list(index_1), "index_2": list(index_2), "values": values}
+        entry_of(entries, kind)["tables"][kind.table] = {
+            "index_1": list(index_1), "index_2": list(index_2), "values": values}
     trials = sum(search.trials for search in searches) + len(refs)
     return list(entries.values()), trials
 
@@ -308,7 +311,8 @@ def pulse_tables(pool, constraints, kinds, index):
         searches += [search for _, search, _ in placed]
     entries = {}
     for kind in kinds:
-        entry_of(entries, kind)["tables"][kind.table] = {"index_1": list(index), "values": [value / PS for value in limits[kind.name]]}
+        entry_of(entries, kind)["tables"][kind.table] = {
+            "index_1": list(index), "values": [value / PS for value in limits[kind.name]]}
     return list(entries.values()), sum(search.trials for search in searches) + len(refs)
 
 
@@ -349,20 +353,20 @@ def check_condition(constraints, pin, states):
 
 
 def states_of_when(constraints, pin, when):
-    """The side states of a pin in which a written `when` holds; a `when` naming no constrained
-    pin, or holding in none of them, fails."""
+    """The side states of a pin in which a written `when` holds. The `when` is a sum of products
+    of the other constrained pins, as Anark writes it; any other text, or a `when` that holds in
+    none of the states, fails."""
     if not when:
         return constraints.side_states(pin)
-    text = when.replace("!", " not ").replace("*", " and ").replace("+", " or ")
     names = [other for other in constraints.data if other != pin]
-    found = []
-    for side in constraints.side_states(pin):
-        try:
-            holds = eval(text, {"__builtins__": {}}, {name: bool(level) for name, level in side})
-        except (NameError, SyntaxError) as error:
-            raise ArcError(f"`when` {when!r} of {pin} is not a condition on {', '.join(names)}: {error}") from None
-        if holds:
-            found.append(side)
+    terms = []
+    for term in when.split("+"):
+        literals = [literal.strip() for literal in term.strip().removeprefix("(").removesuffix(")").split("*")]
+        if any(literal.lstrip("!") not in names for literal in literals):
+            raise ArcError(f"`when` {when!r} of {pin} is not a condition on {', '.join(names)}")
+        terms.append([(literal.lstrip("!"), int(not literal.startswith("!"))) for literal in literals])
+    found = [side for side in constraints.side_states(pin)
+             if any(all(dict(side)[name] == level for name, level in term) for term in terms)]
     if not found:
         raise ArcError(f"`when` {when!r} of {pin} holds in none of its side states")
     return found
@@ -396,8 +400,8 @@ def state_groups(constraints, entries, bound_ps=STATE_BOUND_PS):
             rows = member["tables"][name]["values"]
             return rows[cell[0]][cell[1]] if "index_2" in shape else rows[cell[0]]
 
-        points = [{f"{index}:{name}": value(member, name, cell) for index, member in enumerate(members) for name in names}
-                  for cell in cells]
+        points = [{f"{index}:{name}": value(member, name, cell)
+                   for index, member in enumerate(members) for name in names} for cell in cells]
         for group in group_states(points, len(members), names, 0.0, bound_ps):
             tables = {}
             for name in names:
