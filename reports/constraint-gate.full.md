@@ -1,6 +1,6 @@
 # Constraint gate
 
-Written by `anark gate-report` (anark 0.1.0) on 2026-12-20 21:08 UTC from the full build in `build/cells/`. Each setup, hold, recovery, removal and non-sequential table, and each pulse width table of a clear or preset pin, is interpolated at the fixed off-grid slews of the gate and compared with a direct search by the same criterion, a table written for a group of side states (its `when`) in every state of the group. The bound is 3 ps. The build was make lib in the project's folder on the tree of commit e2143bb on 2026-12-20: DHLx1, ICGx2 and SDFHx1 searched afresh with four or five worker processes, the other cells' gates rerun from the run cache of a clean-clone make lib of commit 4f33375 with no deck run. Its library is the committed one.
+Written by `anark gate-report` (anark 0.1.0) on 2026-12-20 21:08 UTC from the full build in `build/cells/`. Each setup, hold, recovery, removal and non-sequential table, and each pulse width table of a clear or preset pin, is interpolated at the fixed off-grid slews of the gate and compared with a direct search by the same criterion, a table written for a group of side states (its `when`) in every state of the group. The bound is 3 ps. The build was make lib in the project's folder on the tree of commit e2143bb on 2026-12-20: DHLx1, ICGx2 and SDFHx1 searched afresh with four or five worker processes, the other cells' constraint stages and gates rerun from the run cache of earlier builds in the project's folder with no deck run. Its library is the committed one.
 
 | Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |

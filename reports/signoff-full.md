@@ -5,8 +5,8 @@ both run on 2026-12-20 in the project's own folder on the tree of commit e2143bb
 tables of DHLx1, ICGx2 and SDFHx1 and their gates were searched in that work with four or five
 worker processes. Every other table came from the run cache of earlier builds: the constraint stages
 of DFFHQNx2, DFFLQNx1 and DFFASRHQNx1 were rerun, ran no deck, and gave Liberty equal, line for line,
-to the cells of the library committed before this work, which came from a clean-clone `make lib` of
-commit 4f33375. The run judged `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib`, and
+to the cells of the library committed before this work, which equals, apart from its comment lines,
+the library of a clean-clone `make lib` of commit 4f33375. The run judged `build/lib/full/asap7sc7p5t_anark_SEQ_RVT_TT.lib`, and
 `lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib` is a copy of it. Signoff simulated its own netlist of each
 cell from the kit's `.sp`. The last line was SIGNOFF PASS.
 
