@@ -287,9 +287,11 @@ rail, gives no figure.
 
 Both ends of the bracket are simulated first. Where both ends agree, the bracket moves past the
 agreeing end, twice as wide each time and at the third move to the end of the full bracket
-(-250 ps to 450 ps, and for a pulse 1 ps to 2.5 times the slew plus the delay that a wide pulse
-launches, the clock-to-output delay for the clock's pulses and the larger of the two clock levels'
-delays to the forced value for a clear or preset pulse).
+(-250 ps to 450 ps, and for a pulse 1 ps to the larger of 500 ps, the width of the reference
+pulse, and 2.5 times the slew plus the delay that a wide pulse launches, the clock-to-output delay
+for the clock's pulses and the larger of the two clock levels' delays to the forced value for a
+clear or preset pulse). The 500 ps reaches the open pulse of a latch or clock gate, which must
+carry its data into the latch and so can outlast the clock's own delay to the output.
 The search fails when both ends of the full bracket agree, and when a lower value works and a
 higher one does not. Each step then places its trial as follows.
 

@@ -14,3 +14,15 @@ def kit_bench(folder, name):
     cell = read_cell(netlist, name)
     discovery = discover(cell)
     return kit, netlist, discovery, Bench(cell, netlist, kit.corner, Thresholds(), discovery["inputs"])
+
+
+def wave_crossing(time, value, level, direction, after):
+    """First crossing of level in a direction after a time, interpolated, or None; the hand-written
+    decks' own measure, apart from the product's."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = value[index - 1], value[index]
+        if (direction == "fall" and before >= level > now) or (direction == "rise" and before <= level < now):
+            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
+    return None

@@ -9,7 +9,7 @@ from anark.testbench.bench import STEP
 from anark.timing.constraint import LONG_SEPARATION, RESOLUTION, Constraints
 from anark.timing.delay import arc_deck, read_point
 from anark.timing.kinds import CLOCK_LEVELS, all_kinds, direct_searches
-from conftest import kit_bench
+from conftest import kit_bench, wave_crossing
 
 CELL = "DFFASRHQNx1_ASAP7_75t_R"
 VDD = 0.7
@@ -74,13 +74,7 @@ def level_at(result, when):
 
 def first_crossing(result, level, direction, after):
     time, value = trace(result)
-    for index in range(1, len(time)):
-        if time[index] <= after:
-            continue
-        before, now = value[index - 1], value[index]
-        if (direction == "fall" and before >= level > now) or (direction == "rise" and before <= level < now):
-            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
-    return None
+    return wave_crossing(time, value, level, direction, after)
 
 
 def arrival(result, direction, launch, after):

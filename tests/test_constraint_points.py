@@ -7,7 +7,7 @@ from anark.testbench import FF, PS
 from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, RESOLUTION, Constraints, Search, references, run_searches, settle,
 )
-from conftest import kit_bench
+from conftest import kit_bench, wave_crossing
 
 CELL = "DFFHQNx2_ASAP7_75t_R"
 SLEW = 20 * PS
@@ -42,13 +42,7 @@ cl qn 0 1.44f
 def first_crossing(result, level, direction, after):
     time = numpy.asarray(result.vectors["time"])
     value = numpy.asarray(result.vectors["v(qn)"])
-    for index in range(1, len(time)):
-        if time[index] <= after:
-            continue
-        before, now = value[index - 1], value[index]
-        if (direction == "fall" and before >= level > now) or (direction == "rise" and before <= level < now):
-            return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
-    return None
+    return wave_crossing(time, value, level, direction, after)
 
 
 def low_after(result, after):

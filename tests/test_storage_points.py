@@ -9,7 +9,7 @@ from anark.timing.constraint import (
     FULL_BRACKET, LONG_SEPARATION, LOW_WIDTH, ORIGIN_BRACKET, RESOLUTION, Constraints, Search, run_searches, settle,
 )
 from anark.timing.kinds import resolve
-from conftest import kit_bench
+from conftest import kit_bench, wave_crossing
 
 VDD = 0.7
 BAND = 0.1 * VDD
@@ -88,14 +88,7 @@ class Wave:
         return float(numpy.interp(when, self.time, self.value))
 
     def crossing(self, level, direction, after):
-        time, value = self.time, self.value
-        for index in range(1, len(time)):
-            if time[index] <= after:
-                continue
-            before, now = value[index - 1], value[index]
-            if (direction == "fall" and before >= level > now) or (direction == "rise" and before <= level < now):
-                return time[index - 1] + (level - before) / (now - before) * (time[index] - time[index - 1])
-        return None
+        return wave_crossing(self.time, self.value, level, direction, after)
 
     def within(self, start, stop=None):
         """Lowest and highest values from start to stop, the ends interpolated."""

@@ -25,9 +25,7 @@ class Kind:
     one point at one level, reference(constrained, related, level) the key of its long-separation
     reference (None for a trial that keeps its output), and width(constrained) the first bracket
     of a settling search above the limit. An adaptive kind searches each point first at the level
-    that bound at the point before it, and settles the other level. longest(slew, delay) gives the
-    top of a pulse's full bracket, where it is not 2.5 times the slew plus the delay that a wide
-    pulse launches."""
+    that bound at the point before it, and settles the other level."""
     pin: str
     related_pin: str
     timing_type: str
@@ -39,7 +37,6 @@ class Kind:
     adaptive: bool = False
     state: tuple = ()
     joined: bool = False
-    longest: object = None
 
     @property
     def name(self):
@@ -176,16 +173,11 @@ def clock_pulse_kinds(constraints):
         if not levels:
             raise ArcError(f"{constraints.discovery['cell']}: no {'high' if level else 'low'} pulse of"
                            f" {constraints.clock} moves an output")
-        # an open latch must pass its data inward, which can take longer than the clock's own delay
-        # to the output, so the full bracket reaches the reference pulse's width
-        longest = None
-        if constraints.group != "ff":
-            longest = lambda slew, delay: max(2.5 * slew + delay, LONG_SEPARATION)
         kinds.append(Kind(
             constraints.clock, constraints.clock, "min_pulse_width", table,
             lambda c, r, new, level=level: lambda width: constraints.pulse(level, c, width, data, new),
             lambda c, r, new, level=level: constraints.pulse_reference(level, c, data, new),
-            levels, lambda c: 2 * PS + 0.1 * c, adaptive=len(levels) > 1, longest=longest,
+            levels, lambda c: 2 * PS + 0.1 * c, adaptive=len(levels) > 1,
         ))
     return kinds
 
@@ -294,7 +286,9 @@ def pulse_tables(pool, constraints, kinds, index):
         for kind in kinds:
             order = kind.order(bound.get(kind.name))
             delay = max(refs[kind.reference(slew, None, level)] for level in kind.levels)
-            full = (LOW_WIDTH, kind.longest(slew, delay) if kind.longest else 2.5 * slew + delay)
+            # the reference pulse works by definition, so the full bracket reaches its width; an open
+            # latch must pass its data inward, which can take longer than the delay a pulse launches
+            full = (LOW_WIDTH, max(2.5 * slew + delay, LONG_SEPARATION))
             if position:
                 bracket = along(limits[kind.name], slews, PULSE_WIDTHS)
                 bracket = (max(bracket[0], LOW_WIDTH), max(bracket[1], LOW_WIDTH + RESOLUTION))
@@ -434,7 +428,6 @@ def joined(members):
         lambda c, r, level: members[level[0]].make(c, r, level[1]),
         lambda c, r, level: members[level[0]].reference(c, r, level[1]),
         levels, first.width, state=tuple(state_key(kind.state) for kind in members), joined=True,
-        longest=first.longest,
     )
 
 
