@@ -51,7 +51,9 @@ Discovery and confirmation
 Discovery evaluates the transistors at switch level over every input vector from every reachable
 stored state. It gives the clock, the edge, the next state, each output's function and output
 stage, and a list of events: each toggle of each input from each state, with the path of vectors
-that sets that state from power-up and what every output does.
+that sets that state from power-up and what every output does. Of the paths to a state, discovery
+keeps the one with the fewest vectors that assert a clear or preset pin, and the shortest of
+those, so a stored value is loaded by the clock wherever the clock can load it, as it is in use.
 
 Discovery names the storage by Liberty's own groups and the pins by their roles.
 
@@ -412,10 +414,12 @@ both SI states agree. Unlike a split delay arc, a split check has no group of al
 because STA applies every conditional check that a case analysis leaves, and such a group would
 claim the slowest state's limit in the faster ones.
 
-Each trial starts from a state set by the discovered path and stops 300 ps after
-its last input edge. A pulse narrower than its own ramps is drawn as a clipped triangle. The sample profile
-uses 5, 20, 80, 200 and 320 ps on both axes. The point at 200 ps is the midpoint of the last
-interval, because hold bends most there. The full profile uses the kit's constraint index. Limits
+Each trial reaches its state by the discovered path, so a flip-flop's stored value is loaded by
+a capture edge wherever the clock can load it, and set by a clear or preset pin only in a trial
+that starts with that pin asserted. Each trial stops 300 ps after its last input edge. A pulse
+narrower than its own ramps is drawn as a clipped triangle. The sample profile uses 5, 20, 80, 200
+and 320 ps on both axes. The point at 200 ps is the midpoint of the last interval, because hold
+bends most there. The full profile uses the kit's constraint index. Limits
 are written to 0.01 ps, since the search resolves 0.2 ps.
 
 The constraint gate interpolates each setup, hold, recovery, removal and non-sequential table at
@@ -429,10 +433,12 @@ width is not gated.
 
 DFFASRHQNx1, ICGx2 and SDFHx1 are not sample cells, so ``make check`` runs ``make fixed``:
 ``anark fixed CELL --library lib/asap7sc7p5t_anark_SEQ_RVT_TT.lib`` reads fixed points of the
-committed full library at the gate's own slew pairs (the list is ``FIXED_POINTS`` in
-``anark/timing/fixed.py``), searches each directly as the gate does, and exits 1 when one lies
-more than 3 ps from its table. DFFASRHQNx1 has one point of each check of each pin, and ICGx2 and
-SDFHx1 one point of each written group and constraint edge. A point of a check written in groups
+committed full library (the list is ``FIXED_POINTS`` in ``anark/timing/fixed.py``), searches
+each directly as the gate does, and exits 1 when one lies more than 3 ps from its table.
+DFFASRHQNx1 has one point of each check of each pin at the gate's own slew pairs, and one more of
+D's falling setup on the grid's last pair (320, 320) ps, where the way the stored 1 is reached
+moves the limit most. ICGx2 and SDFHx1 have one point of each written group and constraint edge,
+also at the gate's pairs. A point of a check written in groups
 names its group's ``when``, and its search covers that group's side states.
 
 Liberty

@@ -138,11 +138,16 @@ def test_clear_and_preset_delays_against_separate_decks(tmp_path):
         decks.append(deck)
         meta.append((edges, marks))
 
-    # reach each state by the other pin, asserted from the start, with CLK at its level throughout
-    # A clock edge anywhere in the path leaves the cell's stack nodes elsewhere than its DC point
-    # does, which moved the RESETN delay by 0.6 ps in a run of these decks, so no edge is used.
+    # reach each state as the product does: with RESETN and SETN released, load it at a CLK rise,
+    # and under RESETN held low, assert SETN from the start with CLK at its level throughout
     ramp = slew / 0.8
     short = 10 * PS
+
+    # Space the loading edges as the product's deck does, 150 ps apart and the last 173.04 ps (its
+    # settling time at 2.88 fF) before the measured edge starts, because the delay after a clock
+    # load still moves by about 0.15 ps between 173 ps and 550 ps later.
+    last = EDGE - ramp / 2 - 173.04 * PS + short / 1.6
+    spaced = lambda steps_before: last - 150 * PS * steps_before
     measures = lambda pin, word, edge="FALL": [
         f".meas tran delay TRIG v({pin}) VAL=0.35 {edge}=1 TARG v(qn) VAL=0.35 {word}=1 TD={EDGE - ramp:.9g}",
         f".meas tran low WHEN v(qn)=0.07 {word}=1 TD={EDGE - ramp:.9g}",
@@ -150,15 +155,15 @@ def test_clear_and_preset_delays_against_separate_decks(tmp_path):
         f".meas tran before FIND v(qn) AT={EDGE - ramp:.9g}",
     ]
     decks.append(separate_deck(netlist, "preset_resetn", {
-        "clk": wave(1),
-        "d": wave(0),
+        "clk": wave(0, (spaced(1), 1, short)),
+        "d": wave(1, (spaced(0), 0, short)),
         "resetn": wave(1, (EDGE, 0, slew)),
-        "setn": wave(0, (300 * PS, 1, short)),
+        "setn": wave(1),
     }, EDGE + 600 * PS, load, measures("resetn", "RISE")))
     decks.append(separate_deck(netlist, "clear_setn", {
-        "clk": wave(0),
-        "d": wave(1),
-        "resetn": wave(0, (300 * PS, 1, short)),
+        "clk": wave(0, (spaced(2), 1, short), (spaced(1), 0, short)),
+        "d": wave(0, (spaced(0), 1, short)),
+        "resetn": wave(1),
         "setn": wave(1, (EDGE, 0, slew)),
     }, EDGE + 600 * PS, load, measures("setn", "FALL")))
     # with RESETN held low from the start, QN is high until SETN falls, and low until SETN rises
@@ -269,14 +274,15 @@ def test_resetn_pulse_width_against_separate_decks(tmp_path):
         print(f"pulse: limit {limit / PS:.2f} ps after {search.trials} trials, CLK={binding} binds,"
               f" product reference at CLK=0 {search.reference / PS:.2f} ps")
 
-        # preset QN low by SETN from the start with D=1 and CLK at its level throughout, as the delay decks do
+        # load the 1 with D=1 at a CLK rise, and bring CLK back low for the pulse at CLK=0
         widths = {"long": LONG_SEPARATION, "at": limit, "below": limit - RESOLUTION}
         cases = [(level, label) for level in CLOCK_LEVELS for label in widths]
+        clock = {1: wave(0, (300 * PS, 1, 10 * PS)), 0: wave(0, (300 * PS, 1, 10 * PS), (450 * PS, 0, 10 * PS))}
         decks = [separate_deck(netlist, f"pulse_clk{level}_{label}", {
-            "clk": wave(level),
+            "clk": clock[level],
             "d": wave(1),
             "resetn": low_pulse(EDGE, widths[label], slew),
-            "setn": wave(0, (300 * PS, 1, 10 * PS)),
+            "setn": wave(1),
         }, EDGE + widths[label] + slew / 1.6 + AFTER) for level, label in cases]
         results = dict(zip(cases, pool.run(decks)))
         print(f"pulse: {pool.stats.decks_run} decks run")

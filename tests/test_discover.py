@@ -12,7 +12,7 @@ import pytest
 from anark.discover import DiscoveryError, SettleError, discover
 from anark.discover.ccc import ccc_graph, components_of, evaluation_order, port_directions, storage_loops
 from anark.discover.explore import (
-    STABLE_NETS, StateGraph, closed, evaluate, find_scan_mux, gate_test_pin, held_code, minimise, name_variable,
+    STABLE_NETS, StateGraph, Storage, closed, evaluate, find_scan_mux, gate_test_pin, held_code, minimise, name_variable,
     stable_states,
 )
 from anark.discover.switch import DRIVEN, STORED, SUPPLY, X, Level, SwitchModel, evaluate_component
@@ -442,6 +442,49 @@ def test_set_and_reset_fight():
     assert (storage["clear_preset_var1"], storage["clear_preset_var2"]) == ("X", "L")
     assert all(event["before"]["SETN"] or event["before"]["RESETN"] for event in result["events"])
     assert all(all(row) for row in replay(fight, result))
+
+
+def asserting(vector, storage):
+    """The clear and preset pins that a vector asserts."""
+    return [text.lstrip("!") for text in (storage.get("clear"), storage.get("preset"))
+            if text and vector[text.lstrip("!")] == (0 if text.startswith("!") else 1)]
+
+
+def test_stored_value_loaded_by_the_clock(cases, kit_cells):
+    print("discovery: with clear and preset released, every reach loads the stored value by a CLK edge")
+    for name, (cell, result) in [("DFFSR_CASE", cases["DFFSR_CASE"]),
+                                 ("DFFASRHQNx1_ASAP7_75t_R", kit_cells["DFFASRHQNx1_ASAP7_75t_R"])]:
+        storage = result["storage"]
+        released = [event for event in result["events"] if not asserting(event["before"], storage)]
+        assert len(released) == 32, name
+        for event in released:
+            assert not any(asserting(vector, storage) for vector in event["reach"]), (name, event)
+            assert any(earlier["CLK"] == 0 and later["CLK"] == 1
+                       for earlier, later in zip(event["reach"], event["reach"][1:])), (name, event)
+        assert all(all(row) for row in replay(cell, result)), name
+
+        # a vector that asserts a pin is reached by asserting it in that vector alone
+        for event in result["events"]:
+            if asserting(event["before"], storage):
+                assert not any(asserting(vector, storage) for vector in event["reach"][:-1]), (name, event)
+
+    # the state of the setup of a falling D, with the 1 loaded at the clock's rise
+    _, result = kit_cells["DFFASRHQNx1_ASAP7_75t_R"]
+    (event,) = [event for event in events_of(result, "D", CLK=0, D=1, RESETN=1, SETN=1) if event["state"]["IQ"] == 1]
+    assert [tuple(vector.values()) for vector in event["reach"]] == [(0, 1, 1, 1), (1, 1, 1, 1), (0, 1, 1, 1)]
+
+
+def test_paths_without_clear_or_preset_are_breadth_first(flops):
+    print("discovery: with no clear or preset pin, each reach is the breadth-first path")
+    for edge in FLOPS:
+        cell = case(*FLOPS[edge])
+        states = StateGraph(SwitchModel(ccc_graph(cell)))
+        storage = Storage(states)
+        chosen = storage._paths()
+        assert len(chosen) == len(states.nodes)
+        for node in states.nodes.values():
+            assert chosen[id(node)] == ((0, len(node.path)), node.path)
+        assert storage.events() == flops[edge]["events"]
 
 
 def test_active_level_from_evaluation(cases):

@@ -107,6 +107,15 @@ def test_two_axis_table_is_read_off_its_grid_in_both_axes():
         table_value(table(SETUP), 40.0, 100.0, "recovery")
 
 
+def test_fixed_point_reads_a_grid_entry():
+    print("kinds: a fixed point on the grid reads its entry, which the gate refuses")
+    assert table_value(table(SETUP), 40.0, 320.0, "recovery", grid=True) == SETUP[1][2]
+    assert table_value(table(SETUP), 40.0, 180.0, "recovery", grid=True) == pytest.approx(
+        (SETUP[1][1] + SETUP[1][2]) / 2)
+    with pytest.raises(GateError, match="lies on the grid"):
+        table_value(table(SETUP), 40.0, 320.0, "recovery")
+
+
 def test_table_without_a_kind_is_not_gated():
     print("kinds: the clock's pulse width has no kind and is left out of the gate")
     clock = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",

@@ -2,7 +2,8 @@
 
 from collections import deque
 from dataclasses import dataclass, field
-from itertools import combinations, product
+from heapq import heappop, heappush
+from itertools import combinations, count, product
 
 import networkx as nx
 
@@ -831,8 +832,10 @@ class Storage:
 
     def events(self):
         states = self.states
-        found = {}
+        paths = self._paths()
+        found, costs = {}, {}
         for node in self.all_resolved:
+            cost, path = paths[id(node)]
             for pin in self.inputs:
                 after = self.node(node.moves[pin])
                 key = (self.stored(node), node.bits, pin)
@@ -856,7 +859,7 @@ class Storage:
                     "edge": self._edge_of(node, pin),
                     "before": states.vector(node.bits),
                     "state": {"IQ": self.stored(node)},
-                    "reach": [states.vector(bits) for bits in node.path],
+                    "reach": [states.vector(bits) for bits in path],
                     "outputs": outputs,
                 }
                 if key in found:
@@ -865,7 +868,39 @@ class Storage:
                             f"{self.cell}: toggling {pin} from {states.vector(node.bits)} with IQ={key[0]} "
                             "moves the outputs differently from different loop states"
                         )
-                    if len(event["reach"]) >= len(found[key]["reach"]):
+                    if cost >= costs[key]:
                         continue
-                found[key] = event
+                found[key], costs[key] = event, cost
         return [found[key] for key in sorted(found)]
+
+    def _paths(self):
+        """Each node's path from power-up that asserts a clear or preset pin in the fewest vectors,
+        and the shortest of those, with its cost, by node identity.
+
+        A stored value is then loaded by the clock wherever the clock can load it, as in use,
+        because a clear or preset pulse leaves the cell's inner nodes elsewhere and moves its
+        constraints. With no such pin this is the breadth-first path."""
+        nodes = self.states.nodes
+        weight = lambda bits: int(self._async_active(bits))
+        found, queue, order = {}, [], count()
+        for key, node in nodes.items():
+            if len(node.path) == 1:
+                found[key] = ((weight(node.bits), 1), node.path)
+                heappush(queue, (found[key][0], next(order), key))
+
+        # Dijkstra over the moves, with ties kept in the order of discovery
+        settled = set()
+        while queue:
+            cost, _, key = heappop(queue)
+            if key in settled:
+                continue
+            settled.add(key)
+            path = found[key][1]
+            for pin in self.inputs:
+                after = nodes[key].moves[pin]
+                bits = nodes[after].bits
+                total = (cost[0] + weight(bits), cost[1] + 1)
+                if after not in found or total < found[after][0]:
+                    found[after] = (total, path + (bits,))
+                    heappush(queue, (total, next(order), after))
+        return {id(nodes[key]): value for key, value in found.items()}

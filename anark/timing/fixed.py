@@ -7,9 +7,12 @@ from anark.timing.kinds import states_of_when
 # One point at least of each kind of check that the cell's committed tables hold, each at a slew
 # pair off the full grid (the constraint gate's own pairs). A pulse width has one axis. A check
 # written in groups of side states names its group's `when`, and each group and edge has a point.
+# DFFASRHQNx1's setup of a falling D also has a point at the grid's last pair, where the way the
+# stored 1 was reached moves the limit most.
 FIXED_POINTS = {
     "DFFASRHQNx1_ASAP7_75t_R": [
         ("D", "CLK", "setup_rising", "rise_constraint", 60.0, 120.0),
+        ("D", "CLK", "setup_rising", "fall_constraint", 320.0, 320.0),
         ("D", "CLK", "hold_rising", "fall_constraint", 140.0, 260.0),
         ("RESETN", "CLK", "recovery_rising", "rise_constraint", 12.0, 30.0),
         ("RESETN", "CLK", "removal_rising", "rise_constraint", 250.0, 250.0),

@@ -16,17 +16,18 @@ class GateError(AnarkError):
     pass
 
 
-def table_value(table, constrained, related, where):
+def table_value(table, constrained, related, where, grid=False):
+    """A table read at a point, refused on its grid unless grid allows it."""
     if "index_2" in table:
-        if constrained in table["index_1"] or related in table["index_2"]:
+        if not grid and (constrained in table["index_1"] or related in table["index_2"]):
             raise GateError(f"gate point ({constrained:g}, {related:g}) ps lies on the grid of {where}")
         return interpolate(table["index_1"], table["index_2"], table["values"], constrained, related)
-    if constrained in table["index_1"]:
+    if not grid and constrained in table["index_1"]:
         raise GateError(f"gate point {constrained:g} ps lies on the grid of {where}")
     return interpolate1(table["index_1"], table["values"], constrained)
 
 
-def gate_items(entries, kinds, points=GATE_POINTS):
+def gate_items(entries, kinds, points=GATE_POINTS, grid=False):
     """Every table that a searched kind gives, at each gate point; the clock's pulse width is not gated."""
     items = []
     for entry in entries:
@@ -39,7 +40,7 @@ def gate_items(entries, kinds, points=GATE_POINTS):
                 item = {
                     "pin": entry["pin"], "related_pin": entry["related_pin"], "timing_type": entry["timing_type"],
                     "table": name, "constrained_ps": constrained, "related_ps": None if one_axis else related,
-                    "table_ps": table_value(table, constrained, related, where),
+                    "table_ps": table_value(table, constrained, related, where, grid),
                 }
                 if entry.get("states"):
                     item.update(states=entry["states"], when=entry.get("when"))

@@ -220,7 +220,7 @@ def run_fixed(kit, build, cell, library_path):
     kinds = all_kinds(constraints)
     items = []
     for entry, point in fixed_entries(library, cell, points, constraints):
-        items += gate_items([entry], kinds, point)
+        items += gate_items([entry], kinds, point, grid=True)
     with cell_pool(kit, build, cell) as pool:
         meter = Meter(pool)
         items = measure_items(pool, constraints, kinds, items)
