@@ -1,6 +1,6 @@
 # Constraint gate
 
-Written by `anark gate-report` (anark 0.1.0) on 2026-12-20 21:08 UTC from the full build in `build/cells/`. Each setup, hold, recovery, removal and non-sequential table, and each pulse width table of a clear or preset pin, is interpolated at the fixed off-grid slews of the gate and compared with a direct search by the same criterion, a table written for a group of side states (its `when`) in every state of the group. The bound is 3 ps. The build was make lib in the project's folder on the tree of commit e2143bb on 2026-12-20: DHLx1, ICGx2 and SDFHx1 searched afresh with four or five worker processes, the other cells' constraint stages and gates rerun from the run cache of earlier builds in the project's folder with no deck run. Its library is the committed one.
+Written by `anark gate-report` (anark 0.1.0) from the full build in `build/cells/`, on 2026-12-20 21:08 UTC and, for the rows of DFFASRHQNx1, on 2026-12-21 10:54 UTC. Each setup, hold, recovery, removal and non-sequential table, and each pulse width table of a clear or preset pin, is interpolated at the fixed off-grid slews of the gate and compared with a direct search by the same criterion, a table written for a group of side states (its `when`) in every state of the group. The bound is 3 ps. The rows of DFFASRHQNx1 come from `make build/lib/full/cells/DFFASRHQNx1_ASAP7_75t_R.lib` in the project's folder on the tree of commit bead183 on 2026-12-21, with an empty run cache and six worker processes. The other rows come from make lib in the project's folder on the tree of commit e2143bb on 2026-12-20: DHLx1, ICGx2 and SDFHx1 searched afresh with four or five worker processes, the constraint stages and gates of DFFHQNx2 and DFFLQNx1 rerun from the run cache of earlier builds in the project's folder with no deck run. Its library is the committed one.
 
 | Cell | Check | Table | Worst point (constrained/related ps) | Table (ps) | Direct (ps) | Error (ps) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -46,16 +46,16 @@ Written by `anark gate-report` (anark 0.1.0) on 2026-12-20 21:08 UTC from the fu
 | SDFHx1_ASAP7_75t_R | setup_rising SI against CLK when (D * SE) | fall_constraint | 140/260 | -6.41 | -7.11 | +0.71 | pass |
 | SDFHx1_ASAP7_75t_R | setup_rising SI against CLK when (!D * SE) | rise_constraint | 140/260 | 12.23 | 11.91 | +0.32 | pass |
 | SDFHx1_ASAP7_75t_R | setup_rising SI against CLK when (D * SE) | rise_constraint | 140/260 | 15.14 | 14.95 | +0.19 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | hold_rising D against CLK | fall_constraint | 250/250 | 40.50 | 41.61 | -1.11 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | hold_rising D against CLK | rise_constraint | 140/260 | -5.14 | -5.00 | -0.14 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | setup_rising D against CLK | fall_constraint | 140/260 | -24.25 | -25.17 | +0.92 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | setup_rising D against CLK | rise_constraint | 250/250 | 14.95 | 14.55 | +0.39 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | recovery_rising RESETN against CLK | rise_constraint | 140/260 | -68.29 | -69.02 | +0.72 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | hold_rising D against CLK | fall_constraint | 250/250 | 40.47 | 41.52 | -1.05 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | hold_rising D against CLK | rise_constraint | 140/260 | -3.47 | -3.28 | -0.19 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | setup_rising D against CLK | fall_constraint | 140/260 | -21.20 | -22.04 | +0.84 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | setup_rising D against CLK | rise_constraint | 60/120 | 8.98 | 8.79 | +0.19 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | recovery_rising RESETN against CLK | rise_constraint | 60/120 | -48.66 | -49.37 | +0.71 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | removal_rising RESETN against CLK | rise_constraint | 140/260 | 77.96 | 78.68 | -0.73 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | min_pulse_width RESETN | fall_constraint | 250 | 95.48 | 96.67 | -1.19 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | min_pulse_width RESETN | fall_constraint | 250 | 94.77 | 95.92 | -1.15 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | non_seq_hold_rising RESETN against SETN | rise_constraint | 250/250 | 32.45 | 31.99 | +0.46 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | non_seq_setup_rising RESETN against SETN | rise_constraint | 12/30 | 6.89 | 6.73 | +0.15 | pass |
-| DFFASRHQNx1_ASAP7_75t_R | recovery_rising SETN against CLK | rise_constraint | 60/120 | -29.20 | -29.86 | +0.66 | pass |
+| DFFASRHQNx1_ASAP7_75t_R | recovery_rising SETN against CLK | rise_constraint | 60/120 | -29.21 | -29.86 | +0.65 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | removal_rising SETN against CLK | rise_constraint | 140/260 | 52.30 | 52.85 | -0.55 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | non_seq_hold_rising SETN against RESETN | rise_constraint | 12/30 | 12.21 | 12.32 | -0.11 | pass |
 | DFFASRHQNx1_ASAP7_75t_R | non_seq_setup_rising SETN against RESETN | rise_constraint | 250/250 | 32.45 | 31.99 | +0.46 | pass |
