@@ -377,7 +377,8 @@ flip-flop's hold.
        rise again (ENA 0)
    * - min_pulse_width of a clock gate, high pulse
      - CLK high for the width with the gate enabled
-     - GCLK reaches 90% of the supply, no more than 10% later than with a 500 ps pulse
+     - GCLK reaches 90% of the supply, and crosses 50% no more than 10% later after CLK's rise
+       than with a 500 ps pulse
 
 The droop of a passed GCLK pulse is counted from its peak and gives the trial's figure with the
 pushout, so that the search can steer where ENA cuts the pulse short. A trial that blocks the
@@ -416,11 +417,12 @@ claim the slowest state's limit in the faster ones.
 
 Each trial reaches its state by the discovered path, so a flip-flop's stored value is loaded by
 a capture edge wherever the clock can load it, and set by a clear or preset pin only in a trial
-that starts with that pin asserted. Each trial stops 300 ps after its last input edge. A pulse
-narrower than its own ramps is drawn as a clipped triangle. The sample profile uses 5, 20, 80, 200
-and 320 ps on both axes. The point at 200 ps is the midpoint of the last interval, because hold
-bends most there. The full profile uses the kit's constraint index. Limits
-are written to 0.01 ps, since the search resolves 0.2 ps.
+that starts with that pin asserted. Each trial stops 300 ps after its last input edge. Every
+output is loaded with the first load of the cell's clock-to-output index in the kit's Liberty, and
+the written constraints apply at that load. A pulse narrower than its own ramps is drawn as a
+clipped triangle. The sample profile uses 5, 20, 80, 200 and 320 ps on both axes. The point at
+200 ps is the midpoint of the last interval, because hold bends most there. The full profile uses
+the kit's constraint index. Limits are written to 0.01 ps, since the search resolves 0.2 ps.
 
 The constraint gate interpolates each setup, hold, recovery, removal and non-sequential table at
 the slew pairs (12, 30), (60, 120), (140, 260) and (250, 250) ps, and each pulse width table of a
