@@ -668,8 +668,8 @@ built yet, the covering test is named as pending, with its row in ``signoff/pend
      - They begin with verbs.
      - ``anark/paths/stage.py``
    * - K1
-     - Found after landing: DFFASRHQNx1's trials stored 1 by a SETN pulse, and D's falling setup
-       needed up to 4.2 ps more after a clock load.
+     - DFFASRHQNx1's trials stored 1 by a SETN pulse, so D's falling setup missed ``anark fixed``
+       at bead183 by -4.04 ps (320/320 ps, library of f93a640).
      - high
      - Discovery loads stored values by the clock where it can.
      - ``make fixed``; ``tests/test_discover.py``

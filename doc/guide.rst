@@ -440,8 +440,8 @@ each directly as the gate does, and exits 1 when one lies more than 3 ps from it
 DFFASRHQNx1 has one point of each check of each pin at the gate's own slew pairs, and one more of
 D's falling setup on the grid's last pair (320, 320) ps, where the way the stored 1 is reached
 moves the limit most. ICGx2 and SDFHx1 have one point of each written group and constraint edge,
-also at the gate's pairs. A point of a check written in groups
-names its group's ``when``, and its search covers that group's side states.
+also at the gate's pairs. A point of a check written in groups names its group's ``when``, and its
+search covers that group's side states.
 
 Liberty
 -------

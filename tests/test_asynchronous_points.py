@@ -275,9 +275,12 @@ def test_resetn_pulse_width_against_separate_decks(tmp_path):
               f" product reference at CLK=0 {search.reference / PS:.2f} ps")
 
         # load the 1 with D=1 at a CLK rise, and bring CLK back low for the pulse at CLK=0
+        # Space the clock edges as the product's trial does, 100 ps apart and the last 220 ps
+        # before the pulse's ramp starts, because the time since the load moves the limit too.
         widths = {"long": LONG_SEPARATION, "at": limit, "below": limit - RESOLUTION}
         cases = [(level, label) for level in CLOCK_LEVELS for label in widths]
-        clock = {1: wave(0, (300 * PS, 1, 10 * PS)), 0: wave(0, (300 * PS, 1, 10 * PS), (450 * PS, 0, 10 * PS))}
+        last = EDGE - slew / 1.6 - 220 * PS + 10 * PS / 1.6
+        clock = {1: wave(0, (last, 1, 10 * PS)), 0: wave(0, (last - 100 * PS, 1, 10 * PS), (last, 0, 10 * PS))}
         decks = [separate_deck(netlist, f"pulse_clk{level}_{label}", {
             "clk": clock[level],
             "d": wave(1),
